@@ -7,11 +7,20 @@ TEMP ?=
 BLOCK ?= ota_fc
 JOBS ?= $(shell nproc)
 
-corner_vdd = $(if $(VDD),$(VDD),$(if $(filter ss,$(CORNER)),1.62,$(if $(filter ff,$(CORNER)),1.98,1.8)))
-corner_temp = $(if $(TEMP),$(TEMP),$(if $(filter ss,$(CORNER)),0,$(if $(filter ff,$(CORNER)),70,27)))
+# iverilog reads TEMP as its temporary folder, so the corner's temperature stays out of the recipes' environment
+unexport TEMP VDD
+
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl gdc_core sim wake block test check layout drc lvs pex model seq datasheet clean
+# the specification's ranges: 1.62 to 1.98 V, 0 to 70 C
+check_range = @awk -v vdd='$(VDD)' -v temp='$(TEMP)' -v corner='$(CORNER)' 'BEGIN { \
+	bad = 0; \
+	if (corner !~ /^(tt|ss|ff)(,(tt|ss|ff))*$$/) { print "make: CORNER must be tt, ss or ff, not " corner > "/dev/stderr"; bad = 1 } \
+	if (vdd != "" && (vdd !~ /^[0-9.]+$$/ || vdd < 1.62 || vdd > 1.98)) { print "make: VDD must lie from 1.62 to 1.98 V, not " vdd > "/dev/stderr"; bad = 1 } \
+	if (temp != "" && (temp !~ /^-?[0-9.]+$$/ || temp < 0 || temp > 70)) { print "make: TEMP must lie from 0 to 70 C, not " temp > "/dev/stderr"; bad = 1 } \
+	exit bad }'
+
+.PHONY: all rtl gdc_core sim wake block crossings test check layout drc lvs pex model seq datasheet clean
 
 all: rtl
 
@@ -26,24 +35,45 @@ gdc_core:
 	tclsh scripts/gen_gdc_core.tcl
 
 sim: rtl
+	$(check_range)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(at)
 
 wake: rtl
+	$(check_range)
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(at)
 
+# block benches are [[bench]] entries that no row uses, so signoff run skips them
 block:
-	tclsh scripts/blocksim.tcl benches/blocks/$(BLOCK).sp $(CORNER) $(corner_vdd) $(corner_temp)
+	$(check_range)
+	signoff sim $(CONFIG) block_$(BLOCK) --corner $(CORNER) $(at) --out build/blocks/$(BLOCK)
+
+# each block bench at the crossings of the ranges that the sign-off corners leave out
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_passives_high,tt_passives_low
+CROSSING_BENCHES ?= block_bias block_por block_ota_fc block_ota_miller block_ota_att block_attenuator ac noise dcop
+crossings: rtl
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
+	done
 
 test:
 	tclsh tests/all.tcl
 
-check: rtl test
+check: rtl layout test
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-layout drc lvs pex model seq datasheet:
+# g_dc's core, drawn and checked in magic and netgen
+layout: build/layout/gdc_core.mag
+
+build/layout/gdc_core.mag: layout/gdc_core.tcl layout/run.tcl
+	tclsh layout/run.tcl draw
+
+drc lvs pex: build/layout/gdc_core.mag
+	tclsh layout/run.tcl $@
+
+model seq datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

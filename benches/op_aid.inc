@@ -6,8 +6,8 @@ raid in aid 1e8 noisy=0
 laid aid xdut.xchannel.vint 1e13
 .nodeset v(xdut.xbias.pgate)=1.3 v(xdut.xbias.ngate)=0.52 v(xdut.vref)=0.7
 .nodeset v(in)=0.7 v(xdut.xchannel.vint)=0.7 v(xdut.xchannel.dn)=0.7 v(out)=0.7 v(dcout)=0.6
-.nodeset v(xdut.xchannel.xgdc.x)=0.7 v(xdut.xchannel.xgdc.s)=1.42
-.nodeset v(xdut.xchannel.xservo.x1)=0.7 v(xdut.xchannel.xservo.x2)=0.7 v(xdut.xchannel.xservo.x3)=0.7
-.nodeset v(xdut.xchannel.xservo.x4)=0.7 v(xdut.xchannel.xservo.sum)=0.7
+.nodeset v(xdut.xchannel.x)=0.7 v(xdut.xchannel.xgdc.s)=1.42
+.nodeset v(xdut.xchannel.x1)=0.7 v(xdut.xchannel.x2)=0.7 v(xdut.xchannel.x3)=0.7
+.nodeset v(xdut.xchannel.x4)=0.7 v(xdut.xchannel.sum)=0.7
 .nodeset v(xdut.xchannel.xservo.xstage1.s)=0.7 v(xdut.xchannel.xservo.xstage2.s)=0.7
 .nodeset v(xdut.xchannel.xservo.xstage3.s)=0.7 v(xdut.xchannel.xservo.xstage4.s)=0.7

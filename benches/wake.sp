@@ -23,24 +23,31 @@ cready ready 0 50f
 
 .control
 save v(out) v(ready) v(xdut.xanalog.xchannel.vint) v(xdut.xanalog.vref)
-tran 0.5u 1.5m 0 1u
+tran 0.5u 6m 0 1u
 let release = 20u
-meas tran out_final avg v(out) from=1.45m to=1.5m > /dev/null
+meas tran out_final avg v(out) from=5.9m to=6m > /dev/null
 let error = abs(v(out) - out_final) - 0.02
 meas tran last_out when error=0 cross=last > /dev/null
 
-* vint must stay inside its swing once the channel is released
+* vint must stay inside its swing once the channel is released; its largest excursion from vref
+* after ready is the release step and the servo's correction of the current learned in acquisition
+let t_ready = -1
 meas tran t_ready when v(ready)=0.9 rise=1 > /dev/null
+if t_ready lt 0
+  echo "ready never rose"
+end
 let vint = v(xdut.xanalog.xchannel.vint) - v(xdut.xanalog.vref)
-meas tran vint_high max vint from=t_ready to=1.5m > /dev/null
-meas tran vint_low min vint from=t_ready to=1.5m > /dev/null
+meas tran vint_high max vint from=t_ready to=6m > /dev/null
+meas tran vint_low min vint from=t_ready to=6m > /dev/null
+let vint_peak_mv = 1000 * ((vint_high gt -vint_low) * vint_high + (vint_high le -vint_low) * -vint_low)
 
-if (vint_high gt 0.4) or (vint_low lt -0.4)
+if (t_ready lt 0) or (vint_high gt 0.4) or (vint_low lt -0.4)
   echo "vint left its swing after release: $&vint_low V to $&vint_high V about vref"
-  let settle_ms = 1.5
+  let settle_ms = 6
+  let vint_peak_mv = 1000
 else
   let settle_ms = (last_out - release) * 1000
 end
-print settle_ms
+print settle_ms vint_peak_mv
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan, and the
 plan carries their fixes (findings 1 to 10). Findings 11 to 15 were met later in the channel's own
-simulations and were reviewed the same way. Severity is "cannot work", "fails" a binding row, or
+simulations and were reviewed the same way. Findings 16 to 19 come from a second review of the plan,
+worked by reading alone, and findings 20 to 27 from a review of the first channel that re-ran its
+checks, read its netlists and benches, and ran benches kept apart from the project's own. Severity is "cannot work", "fails" a binding row, or
 "risks" one. A covering run is named by its bench and, where it matters, its corner.
 
 .. list-table::
@@ -52,7 +54,8 @@ simulations and were reviewed the same way. Severity is "cannot work", "fails" a
      - ngspice's default gmin across a switch junction on OP_h's summing node puts 0.7 pA into 70 GOhm.
      - fails
      - ``gmin=1e-15`` in every simulation, through ``[spice] options``. The fast path's two switches
-       sit in series, so the inner one sees no drain-source voltage when the outer one is closed.
+       sit in series, and in normal mode a third switch holds the node between them at stage 4's
+       virtual ground, so the inner switch sees no drain-source voltage (finding 21).
      - ``dcop.offset_mv`` at every corner and over 20 mismatch samples.
    * - 7
      - The supply budget summed to exactly 100 pA at nominal conversions and exceeds it at ff and 70 C.
@@ -108,3 +111,93 @@ simulations and were reviewed the same way. Severity is "cannot work", "fails" a
      - cannot work
      - vref drives MOS gates only; the filter bypass is a pfet in the filter's own well.
      - ``dcop`` and ``noise`` at every corner.
+   * - 16
+     - The plan's fast-mode resistor into the last attenuator's input is inverted once, so the fast
+       loop is positive feedback and vh runs to a rail during acquisition.
+     - cannot work
+     - Already handled by finding 11: the fast path enters OP_h's summing node directly.
+     - ``stab`` fast-mode servo loop and its phase a decade below the fast zero; ``wake`` at every
+       corner.
+   * - 17
+     - A Cmid pole at 1.5 kHz inside the fast loop leaves no stable gain (a pole below the 3 kHz zero
+       with two integrators).
+     - cannot work
+     - Already handled: Cmid is 2 pF on R_att's midpoint, whose two 1 MOhm halves put its pole near
+       160 kHz, far above the fast crossover near 8 kHz.
+     - ``stab.pm_servo_deg``, fast mode, every corner: 54.0 to 54.6 degrees (signoff sim, extracted
+       core).
+   * - 18
+     - Bandwidth and supply rejection passed on the schematic, while the specification holds them on
+       the extracted array; 1.5 fF from avdd metal to ``in`` alone costs about 9 pA of the psrr row.
+     - fails psrr
+     - gdc_core is drawn (``layout/gdc_core.tcl``), DRC clean and LVS matched, and its layout key in
+       the channel's configuration puts its extracted netlist into every channel bench. A missing
+       layout fails the run. The extracted core puts 8.7 fF on ``in``, none of it to avdd.
+     - ``ac.bw_khz`` and ``psrr.iin_pk_pa`` at every corner on the extracted core; the
+       ``gdc_transconductance`` row of the core's own configuration.
+   * - 19
+     - Powered up with pd held low, nothing resets the sequencer, so rst never rises, the vref filter's
+       bypass never closes, vref sits at 50 mV and ready never rises.
+     - cannot work
+     - A power-on reset on both supplies (``por``) holds the sequencer and the bias in reset, and the
+       sequencer releases its reset through two flops on the clock.
+     - ``powerup`` at every corner and both supply orders: ready, vref, settling and a restart by pd
+       mid-sequence, each a row.
+   * - 20
+     - Noise missed 12 pA at ff and 70 C (13.34 pA) and at tt and 70 C (12.23 pA): the pedestal of
+       1.74 nA and T_spil carrying it gave 9.5 and 7.2 pA, since the kit's nfet gives about 1.6 times
+       2qI in weak inversion.
+     - fails noise
+     - The pedestal is 0.5 nA (0.37 to 0.70 nA over corners). Above it G_DC passes through zero and
+       T_spil's drain-well junction drains the rest at the same ratio of 50.
+     - ``noise.in_rms_pa`` at both temperature ends of every corner: 7.18 to 9.47 pA. The
+       ``dc_offset_cold_mismatch`` row holds the offset at 1 nA over 20 samples at ss and 0 C, where
+       the pedestal is smallest.
+   * - 21
+     - With both fast-path switches open their common node floated to 0.11 V at ff and 70 C, so the
+       inner switch leaked 0.12 pA into the summing node: 7 mV of offset at ff. Finding 6 did not hold
+       in normal mode.
+     - risks dc_offset
+     - A third switch, closed in normal mode, holds the node at stage 4's input.
+     - ``dcop.offset_mv`` at ff: 1.98 mV.
+   * - 22
+     - Recovery from a 1 nA step is slew-limited by stage 1, whose junctions pass under 4 nA into x1 at
+       ss and 0 C: about 0.55 s for -1 nA at ss, against 300 ms.
+     - fails recover
+     - RECOVER_FIX
+     - RECOVER_RUN
+   * - 23
+     - ``make wake CORNER=ff TEMP=0`` failed, because iverilog takes an exported TEMP as its temporary
+       folder.
+     - risks the specification's commands
+     - The Makefile unexports TEMP and VDD and checks CORNER, VDD and TEMP against the specification's
+       ranges.
+     - ``.ci/run`` builds the sequencer with TEMP set.
+   * - 24
+     - A block-bench runner repeated what signoff sim does and held a third copy of the corners.
+     - risks drift of corners
+     - Block benches are ``[[bench]]`` entries of the channel's configuration, run by ``make block``
+       through ``signoff sim``; the runner and its tests are gone.
+     - ``make block BLOCK=NAME`` and ``make crossings``.
+   * - 25
+     - The stab bench redrew the integrator, the differentiator and H(s) with values copied from the
+       cells, and a block bench held a hand copy of the array that had already drifted (Cmid 31.47 um
+       against 31 um).
+     - risks every stability row
+     - The integrator, differentiator, gdc, servo and attenuator cells have each amplifier's input as a
+       port, tied by the level above. Every bench instantiates the product's cells and breaks a loop
+       at such a port.
+     - ``stab`` at every corner, including every attenuator stage at zero current and at both ends of
+       vint's swing.
+   * - 26
+     - ``wake.settle_ms`` read the release glitch (0.497 ms at every corner) in a 1.5 ms window, and
+       vint was not watched after it.
+     - risks wake
+     - The wake record is 6 ms, and vint's largest excursion after ready is a row of the project's
+       own. A half-size dummy switch on ``in`` takes back the acquisition switches' charge at release.
+     - ``wake.vint_peak_mv`` at every corner: 5.3 mV at tt, 11.6 mV before the dummy.
+   * - 27
+     - The drawn core puts 211 fF between x and S, against the 20 fF estimate, inside OP_att's loop.
+     - risks pm_attenuator and psrr
+     - None needed. The loop keeps its margin on the extracted core.
+     - ``stab.pm_att_deg`` on the extracted core: 72.2 to 75.0 degrees over the corners.

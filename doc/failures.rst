@@ -122,8 +122,79 @@ offset noise of OP_int and OP_att, and the resistor added 2.4 pA of its own.
 Noise over the budget at 70 C
 -----------------------------
 
-The noise bench reads 13.34 pA at ff and 70 C and 12.2 pA at tt and 70 C (signoff run, schematic),
-against 12 pA. The budget took the pedestal's noise as 2qI, but the kit's nfet model gives 1.27 times
-that in weak inversion, whatever the device's size (1.53 nA sinks of W/L from 0.5/10 to 8/4 um, ff and
-70 C), so the pedestal and T_spil alone give 11.5 pA at 1.48 nA. The unit current's noise also reaches
-the input as offset noise of OP_int and OP_att, about 4.6 pA. The row stays open in the pending list.
+The noise bench read 13.34 pA at ff and 70 C and 12.23 pA at tt and 70 C (signoff run, schematic),
+against 12 pA. At ff and 70 C the per-device summary put 9.5 pA on the pedestal and 7.2 pA on T_spil,
+both carrying 1.74 nA, because the kit's nfet gives about 1.6 times 2qI in weak inversion and its pfet
+about 0.96 times. The pedestal need not cover 1 nA of leakage, because above the pedestal G_DC passes
+through zero and T_spil's drain-well junction drains the rest, at 1/50 of T_att's junctions as the
+units are identical. The pedestal sink is now W = 0.84 um, L = 10 um, 0.37 nA at ss and 0 C to
+0.70 nA at ff and 70 C (operating points of the noise deck at each corner). The noise bench reads
+7.18 pA at ss and 0 C to 9.47 pA at ff and 70 C over the three corners at both temperature ends
+(signoff sim, noise, schematic), and the dcop bench at ss reads -1.05 mV for both signs.
+
+Bias noise through OP_int is the next largest term. The ota_fc block bench at tt reads 164 nV/rtHz at
+10 kHz at OP_int's input, mostly the flicker of the bias's unit diode and sink (xn3, xn4), which reach
+the tail and the fold sinks through OP_int's own mirrors. It is left as it is, because the row is met
+with 21% margin at the worst point.
+
+Fast-path tee floated in normal mode
+------------------------------------
+
+With both fast-path switches open, the node between them floated down to 0.11 V at ff and 70 C, so
+the inner switch held 0.6 V and leaked about 0.12 pA into OP_h's summing node, which is 70 GOhm from
+vint. The dcop bench at ff read 7.0 mV (signoff run, schematic). A third minimum switch, closed in
+normal mode, now holds the tee at stage 4's input, a virtual ground at vref, where a leak is divided
+by 20 before it reaches the summing node. The dcop bench at ff reads 1.98 mV (signoff sim, dcop, ff,
+schematic).
+
+make wake failed with TEMP set
+------------------------------
+
+``make wake CORNER=ff TEMP=0`` stopped in iverilog with "Error opening temporary file 0/...",
+because make exports command-line variables to its recipes and iverilog takes TEMP as its temporary
+folder. The Makefile unexports TEMP and VDD, checks both against the specification's ranges with a
+clear message, and ``.ci/run`` builds the sequencer with TEMP set.
+
+Release step on vint
+--------------------
+
+At release the four acquisition switches on the input side put their channel charge and gate overlap
+into ``in``, which stepped vint by 12.8 mV and dipped out by 105 mV for about 2 us (wake bench, 8 ms
+record, tt, schematic). A dummy switch of half their size with both ends on ``in``, driven by fastb,
+takes the charge back. vint's largest excursion after ready fell from 11.6 to 5.3 mV at tt (signoff
+sim, wake, tt, schematic), and it is now a row of the project's own.
+
+Sequencer never reset on a supply ramp
+--------------------------------------
+
+With avdd and dvdd ramped over 50 us, pd held low and the clock running, nothing reset the sequencer.
+Its unknown outputs reached the bridge as 0 V, so rst never rose, the vref filter's bypass never
+closed and vref sat at 50 mV, still falling by 1 mV/ms at 2 ms, and ready never rose (a supply-ramp
+deck at tt and ff, schematic). A power-on reset on both supplies (``por``) now holds the sequencer and
+the bias in reset, and the sequencer releases its reset through two flops on the clock. The powerup
+bench reads ready 465 to 545 us after the later supply is up and vref at its value, for both supply
+orders at tt, ss and ff (signoff sim, powerup, schematic).
+
+Power-on reset detector balanced at mid-rail
+--------------------------------------------
+
+In the first power-on reset the hysteresis pull-up was one whole unit, so pull-up and sense currents
+were equal at full supply, the detector output sat at 0.8 V and ``por_n`` never rose (por block bench,
+tt). The pull-up is now two units plus one switched unit, against four times the stack current.
+
+Power-on reset reference starved at low avdd
+--------------------------------------------
+
+With the degeneration chain's gates on the reference's own gate node, the reference current collapsed
+near 1.1 V, the avdd threshold fell to 0.95 V at ff and a slow avdd fall to 0.8 V went unseen (por block
+bench). The chain's gates are now on avss and the chain is sixteen devices long. A self-cascode
+reference without a resistor was tried before and dropped, because it found only its leakage state,
+3 pA at tt, even with a starting guess.
+
+Power-on reset current
+----------------------
+
+The first working power-on reset drew 0.15 uA at ff and 70 C, a sixth of the power-down limit. A 3:2
+mirror ratio and quarter-size detector mirrors brought it to 0.06 uA (por block bench, ff, 70 C), and
+the power bench reads 0.124 uA for the whole macro in power-down at ff and 70 C (signoff sim, power,
+schematic).

@@ -4,8 +4,9 @@
 set unit "sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6"
 set ratio 50
 set spil_units 2
-set dummies 50
-set rhalf "sky130_fd_pr__res_high_po w=0.35 l=1004"
+set dummies 78
+set segment "sky130_fd_pr__res_high_po w=0.35 l=100.4"
+set half_segments 10
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set path [expr {[llength $argv] ? [lindex $argv 0] : "$root/spice/gdc_core.spice"}]
@@ -26,10 +27,21 @@ for {set i 1} {$i <= $ratio * $spil_units} {incr i} {
 }
 puts $out ""
 puts $out "* dummy ring, off"
-puts $out "xdummy s s s s $unit m=$dummies  ; loads s only"
+puts $out "xdummy s s s s $unit m=$dummies  ; two full rows and both ends of the three inner rows"
 puts $out ""
-puts $out "* r_att in two halves, mid for the filter capacitor"
-puts $out "xratt1 x mid avss $rhalf  ; 1 MOhm, so G_DC is 1 / (50 x 2 MOhm)"
-puts $out "xratt2 mid vh avss $rhalf"
+puts $out "* r_att, two halves of straight segments in series, mid for the filter capacitor"
+set nodes [list x]
+for {set i 1} {$i < 2 * $half_segments} {incr i} {
+    lappend nodes [expr {$i == $half_segments ? "mid" : "ratt$i"}]
+}
+lappend nodes vh
+for {set i 1} {$i <= 2 * $half_segments} {incr i} {
+    set line "xratt$i [lindex $nodes [expr {$i - 1}]] [lindex $nodes $i] avss $segment"
+    if {$i == 1} {
+        append line "  ; 1 MOhm a half, so G_DC is 1 / (50 x 2 MOhm)"
+    }
+    puts $out $line
+}
+puts $out "xrdummy avss avss avss $segment m=2  ; one at each end of the bank"
 puts $out ".ends"
 close $out

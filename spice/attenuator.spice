@@ -1,9 +1,17 @@
-.subckt attenuator xin xout vref vbn vbp avdd avss ratio=10
+.subckt attenuator xin amp xout vref vbn vbp avdd avss ratio=10
 
-* x_in held at vref, the output current is the input current over ratio, sign inverted
-xop vref xin s vbn vbp avdd avss ota_att
+* amp is the op-amp input, tied to x_in by the servo; x_in held at vref, the output current is the input current over ratio, sign inverted
+xop vref amp s vbn vbp avdd avss ota_att
+
+* current out of x_in
 xatt xin xin s s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6 m={ratio}  ; lvt keeps s below avdd at 160 nA, ss
 xspil xout xout s s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6  ; one unit, identical junctions for the reverse direction
+
+* current into x_in
+* diode-connected nfets carry it, because the pfets' drain-well junctions are forward-biased by
+* vref at most and pass under 4 nA out at ss and 0 C
+xattn xin xin s avss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 m={ratio}  ; lvt, 24 nA a unit at 0.42 V, which leaves s 0.2 V above avss at ss
+xspiln xout xout s avss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6  ; one unit, same v_gs as its partners
 
 cws s avss 10f  ; wire estimate
 .ends

@@ -2,10 +2,18 @@
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flutia_seq.vvp"]
 
 .subckt flutia in out dcout pd clk ready avdd avss dvdd dvss
-xanalog in out dcout pd rst fast avdd avss dvdd dvss flutia_analog
-xseq clk pd rst fast ready_l dvdd dvss flutia_seq
+xpor avdd avss dvdd dvss por por_n por
+xanalog in out dcout pd_bias rst fast avdd avss dvdd dvss flutia_analog
+xseq clk pd por_n rst fast ready_l dvdd dvss flutia_seq
 xdready1 ready_l dvss dvss dvdd dvdd readyb sky130_fd_sc_hd__inv_1
 xdready2 readyb dvss dvss dvdd dvdd ready sky130_fd_sc_hd__inv_2  ; drives the pin
+
+* bias power-down on avdd, from the pin or the power-on reset
+xpdbias pd por avss avss avdd avdd pd_bias sky130_fd_sc_hd__or2_1
+
+* wire estimates
+cwpor por_n dvss 10f
+cwpdbias pd_bias avss 10f
 .ends
 
 .subckt flutia_analog in out dcout pd rst fast avdd avss dvdd dvss

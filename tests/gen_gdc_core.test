@@ -26,10 +26,28 @@ test gen_gdc_core-1.2 {one hundred t_att units and two t_spil units, each its ow
     set text [generated]
     list [regexp -all -line {^xatt[0-9]+ x x s s } $text] [regexp -all -line {^xspil[0-9]+ in in s s } $text] \
         [regexp -all -line {^x\S+ .* m=[0-9]+} $text]
-} -result {100 2 1}
+} -result {100 2 2}
 
-test gen_gdc_core-1.3 {r_att is two halves of equal length} -body {
-    regexp -all -line {^xratt[12] .* w=0\.35 l=1004} [generated]
-} -result 2
+test gen_gdc_core-1.3 {the drawn dummies, all off} -body {
+    set text [generated]
+    regexp -line {^xdummy s s s s sky130_fd_pr__pfet_01v8 w=10 l=2 .* m=([0-9]+)} $text -> units
+    regexp -line {^xrdummy avss avss avss sky130_fd_pr__res_high_po w=0\.35 l=100\.4 m=([0-9]+)} $text -> segments
+    list $units $segments
+} -result {78 2}
+
+test gen_gdc_core-1.4 {r_att is ten equal segments from x to mid and ten from mid to vh} -body {
+    set text [generated]
+    set chain {}
+    foreach {line from to} [regexp -all -inline -line {^xratt[0-9]+ (\S+) (\S+) avss \S+ w=0\.35 l=100\.4\M} $text] {
+        dict set chain $from $to
+    }
+    set node x
+    set path {}
+    while {[dict exists $chain $node]} {
+        set node [dict get $chain $node]
+        lappend path $node
+    }
+    list [dict size $chain] [lsearch $path mid] [lindex $path end]
+} -result {20 9 vh}
 
 cleanupTests
