@@ -121,13 +121,20 @@ foreach case 1 2 3
   end
 
   foreach loop $loops
+    * the servo loop crosses near 100 Hz, every amplifier loop above 100 kHz
+    set fstart = 10k
+    set fstop = 100meg
+    if $loop eq servo
+      set fstart = 1
+      set fstop = 1meg
+    end
     alter v{$loop}_probe acmag = 1
-    ac dec 10 1 100meg
+    ac dec 10 $fstart $fstop
     let tv = -v({$loop}_r) / v({$loop}_f)
     set voltage_plot = $curplot
     alter v{$loop}_probe acmag = 0
     alter i{$loop}_probe acmag = 1
-    ac dec 10 1 100meg
+    ac dec 10 $fstart $fstop
     alter i{$loop}_probe acmag = 0
     let ti = -i(v{$loop}_probe) / (1 + i(v{$loop}_probe))
     let loop_gain = loopgain({$voltage_plot}.tv, ti)
@@ -148,10 +155,12 @@ foreach case 1 2 3
       echo "loop $loop, $mode: unity gain at $&crossover Hz, phase margin $&margin deg"
     end
     set pm_{$loop}_{$mode} = "$&margin"
-    meas ac phase_slow find phase at=4.4 > /dev/null
-    meas ac phase_fast find phase at=300 > /dev/null
-    set slow_{$loop}_{$mode} = "$&phase_slow"
-    set fast_{$loop}_{$mode} = "$&phase_fast"
+    if $loop eq servo
+      meas ac phase_slow find phase at=4.4 > /dev/null
+      meas ac phase_fast find phase at=300 > /dev/null
+      set slow_{$loop}_{$mode} = "$&phase_slow"
+      set fast_{$loop}_{$mode} = "$&phase_fast"
+    end
     destroy $voltage_plot
   end
 end
