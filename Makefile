@@ -51,9 +51,9 @@ block:
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_passives_high,tt_passives_low
 CROSSING_BENCHES ?= block_bias block_por block_ota_fc block_ota_miller block_ota_att block_attenuator ac noise dcop
 crossings: rtl
-	@for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || exit 1; \
-	done
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 test:
 	tclsh tests/all.tcl

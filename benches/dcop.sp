@@ -24,19 +24,33 @@ cload out 0 5p
 cdc dcout 0 1p
 
 .control
-* from zero out to 1 nA of either sign in small steps, each point starting from the one before
-dc isense 0 1n 0.1n
+* from zero out to 1 nA of either sign in steps, each point starting from the one before; the
+* operating-point aid carries 10 pA a mV of vint - in, so a servo that has lost its hold (g_dc's x or
+* op_h's summing node off vref) would still read a modest offset, and prints a failing one instead
+dc isense 0 1n 0.5n
 let offset = 1000 * (v(xdut.xchannel.vint) - v(xdut.vref))
 let last = length(offset) - 1
 let offset_mv = offset[last]
+let x_error = abs(v(xdut.xchannel.x)[last] - v(xdut.vref)[last])
+let sum_error = abs(v(xdut.xchannel.sum)[last] - v(xdut.vref)[last])
+if (x_error gt 0.01) or (sum_error gt 0.01)
+  echo "servo not holding at +1 nA: x off vref by $&x_error V, summing node by $&sum_error V"
+  let offset_mv = 1000
+end
 let vh_pos = v(dcout)[last]
 set plot_positive = $curplot
 print offset_mv
 
-dc isense 0 -1n -0.1n
+dc isense 0 -1n -0.5n
 let offset = 1000 * (v(xdut.xchannel.vint) - v(xdut.vref))
 let last = length(offset) - 1
 let offset_mv = offset[last]
+let x_error = abs(v(xdut.xchannel.x)[last] - v(xdut.vref)[last])
+let sum_error = abs(v(xdut.xchannel.sum)[last] - v(xdut.vref)[last])
+if (x_error gt 0.01) or (sum_error gt 0.01)
+  echo "servo not holding at -1 nA: x off vref by $&x_error V, summing node by $&sum_error V"
+  let offset_mv = 1000
+end
 print offset_mv
 
 * leakage read from dcout through the nominal 10 nS of G_DC

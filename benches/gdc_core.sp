@@ -11,10 +11,9 @@ rpd pd0 pd 1k
 vsettle settle0 0 {vdd}
 rsettle settle0 settle 1k
 
-* g_dc as in the channel, with the midpoint capacitor
+* op_att and the core as in the channel; the midpoint capacitor does not matter at dc
 xopatt vref x s vbn vbp avdd 0 ota_att
 xcore in x s mid vh 0 gdc_core
-xcmid mid 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * in sits on vref as at the integrator's input, through the ammeter
 vin in vref 0

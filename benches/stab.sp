@@ -41,32 +41,25 @@ vs4_probe s4_r s4_f dc 0 ac 0
 is4_probe 0 s4_f dc 0 ac 0
 
 * two more servos with vint held at each end of its swing, where the stages carry their largest
-* currents: into x1 through the stage's nfets when vint is high, out of it through its pfets when low
+* currents: into x1 through the stage's nfets when vint is high, out of it through its pfets when low;
+* stages 3 and 4 carry 1 nA or less there, as at zero current, so only stages 1 and 2 are measured
 * vref is held through TOhm, so the rails follow it through a buffer that draws no current from it
 erail_low vint_low rail_low vref 0 1
 vrail_low rail_low 0 dc -0.4
 erail_high vint_high rail_high vref 0 1
 vrail_high rail_high 0 dc 0.4
-xrail_low vint_low vh_low lo_sum lo_sum lo1_r lo1_f lo2_r lo2_f lo3_r lo3_f lo4_r lo4_f vref fast fastb vbn vbp avdd 0 servo
-xrail_high vint_high vh_high hi_sum hi_sum hi1_r hi1_f hi2_r hi2_f hi3_r hi3_f hi4_r hi4_f vref fast fastb vbn vbp avdd 0 servo
+xrail_low vint_low vh_low lo_sum lo_sum lo1_r lo1_f lo2_r lo2_f lo3 lo3 lo4 lo4 vref fast fastb vbn vbp avdd 0 servo
+xrail_high vint_high vh_high hi_sum hi_sum hi1_r hi1_f hi2_r hi2_f hi3 hi3 hi4 hi4 vref fast fastb vbn vbp avdd 0 servo
 cvh_low vh_low 0 1p
 vlo1_probe lo1_r lo1_f dc 0 ac 0
 ilo1_probe 0 lo1_f dc 0 ac 0
 vlo2_probe lo2_r lo2_f dc 0 ac 0
 ilo2_probe 0 lo2_f dc 0 ac 0
-vlo3_probe lo3_r lo3_f dc 0 ac 0
-ilo3_probe 0 lo3_f dc 0 ac 0
-vlo4_probe lo4_r lo4_f dc 0 ac 0
-ilo4_probe 0 lo4_f dc 0 ac 0
 cvh_high vh_high 0 1p
 vhi1_probe hi1_r hi1_f dc 0 ac 0
 ihi1_probe 0 hi1_f dc 0 ac 0
 vhi2_probe hi2_r hi2_f dc 0 ac 0
 ihi2_probe 0 hi2_f dc 0 ac 0
-vhi3_probe hi3_r hi3_f dc 0 ac 0
-ihi3_probe 0 hi3_f dc 0 ac 0
-vhi4_probe hi4_r hi4_f dc 0 ac 0
-ihi4_probe 0 hi4_f dc 0 ac 0
 
 * the dc servo loop, broken between the servo's output and g_dc's input
 vservo_probe servo_r servo_f dc 0 ac 0
@@ -93,7 +86,7 @@ laid aid vint 1e13
 .nodeset v(int_r)=0.7 v(int_f)=0.7 v(vint)=0.7 v(diff_r)=0.7 v(diff_f)=0.7 v(out)=0.7
 .nodeset v(servo_r)=0.6 v(servo_f)=0.6 v(att_r)=0.7 v(att_f)=0.7 v(xgdc.s)=1.42
 .nodeset v(s1_r)=0.7 v(s2_r)=0.7 v(s3_r)=0.7 v(s4_r)=0.7 v(h_r)=0.7 v(h_f)=0.7
-.nodeset v(lo1_r)=0.7 v(lo2_r)=0.7 v(lo3_r)=0.7 v(lo4_r)=0.7 v(hi1_r)=0.7 v(hi2_r)=0.7 v(hi3_r)=0.7 v(hi4_r)=0.7
+.nodeset v(lo1_r)=0.7 v(lo2_r)=0.7 v(hi1_r)=0.7 v(hi2_r)=0.7
 .nodeset v(xservo.xstage1.s)=0.7 v(xservo.xstage2.s)=0.7 v(xservo.xstage3.s)=0.7 v(xservo.xstage4.s)=0.7
 
 .control
@@ -104,7 +97,7 @@ define loopgain(tv, ti) (tv * ti - 1) / (tv + ti + 2)
 foreach case 1 2 3
   if $case eq 1
     set mode = normal
-    set loops = ( int diff att h servo s1 s2 s3 s4 lo1 lo2 lo3 lo4 hi1 hi2 hi3 hi4 )
+    set loops = ( int diff att h servo s1 s2 s3 s4 lo1 lo2 hi1 hi2 )
   end
   if $case eq 2
     alterparam leak = -1n
@@ -124,7 +117,8 @@ foreach case 1 2 3
     * the servo loop crosses near 100 Hz, every amplifier loop above 100 kHz
     set fstart = 10k
     set fstop = 100meg
-    if $loop eq servo
+    strcmp differs $loop servo
+    if $differs = 0
       set fstart = 1
       set fstop = 1meg
     end
@@ -155,7 +149,7 @@ foreach case 1 2 3
       echo "loop $loop, $mode: unity gain at $&crossover Hz, phase margin $&margin deg"
     end
     set pm_{$loop}_{$mode} = "$&margin"
-    if $loop eq servo
+    if $differs = 0
       meas ac phase_slow find phase at=4.4 > /dev/null
       meas ac phase_fast find phase at=300 > /dev/null
       set slow_{$loop}_{$mode} = "$&phase_slow"
@@ -176,7 +170,7 @@ echo "servo loop phase a decade below the zero: $slow_servo_normal and $slow_ser
 compose pm_int values 0 0
 let pm_int[0] = $pm_int_normal
 let pm_int[1] = $pm_int_fast
-compose pm_att values 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose pm_att values 0 0 0 0 0 0 0 0 0 0
 let pm_att[0] = $pm_att_normal
 let pm_att[1] = $pm_att_reverse
 let pm_att[2] = $pm_s1_normal
@@ -185,12 +179,8 @@ let pm_att[4] = $pm_s3_normal
 let pm_att[5] = $pm_s4_normal
 let pm_att[6] = $pm_lo1_normal
 let pm_att[7] = $pm_lo2_normal
-let pm_att[8] = $pm_lo3_normal
-let pm_att[9] = $pm_lo4_normal
-let pm_att[10] = $pm_hi1_normal
-let pm_att[11] = $pm_hi2_normal
-let pm_att[12] = $pm_hi3_normal
-let pm_att[13] = $pm_hi4_normal
+let pm_att[8] = $pm_hi1_normal
+let pm_att[9] = $pm_hi2_normal
 compose pm_h values 0 0
 let pm_h[0] = $pm_h_normal
 let pm_h[1] = $pm_h_fast

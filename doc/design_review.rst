@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements and the plan, and the
 plan carries their fixes (findings 1 to 10). Findings 11 to 15 were met later in the channel's own
 simulations and were reviewed the same way. Findings 16 to 19 come from a second review of the plan,
-worked by reading alone, and findings 20 to 27 from a review of the first channel that re-ran its
-checks, read its netlists and benches, and ran benches kept apart from the project's own. Severity is "cannot work", "fails" a binding row, or
+worked by reading alone, and findings 20 to 26 from a review of the first channel that re-ran its
+checks, read its netlists and benches, and ran benches kept apart from the project's own. Findings 27
+and 28 were met in the channel's own runs after those repairs. Severity is "cannot work", "fails" a binding row, or
 "risks" one. A covering run is named by its bench and, where it matters, its corner.
 
 .. list-table::
@@ -149,8 +150,8 @@ checks, read its netlists and benches, and ran benches kept apart from the proje
        2qI in weak inversion.
      - fails noise
      - The pedestal is 0.5 nA (0.37 to 0.70 nA over corners). Above it G_DC passes through zero and
-       T_spil's drain-well junction drains the rest at the same ratio of 50.
-     - ``noise.in_rms_pa`` at both temperature ends of every corner: 7.18 to 9.47 pA. The
+       nfet partners of the pair drain the rest at the same ratio of 50 (finding 28).
+     - ``noise.in_rms_pa`` at both temperature ends of every corner. The
        ``dc_offset_cold_mismatch`` row holds the offset at 1 nA over 20 samples at ss and 0 C, where
        the pedestal is smallest.
    * - 21
@@ -164,8 +165,10 @@ checks, read its netlists and benches, and ran benches kept apart from the proje
      - Recovery from a 1 nA step is slew-limited by stage 1, whose junctions pass under 4 nA into x1 at
        ss and 0 C: about 0.55 s for -1 nA at ss, against 300 ms.
      - fails recover
-     - RECOVER_FIX
-     - RECOVER_RUN
+     - Each unit of stage 1 has a diode-connected nfet_01v8_lvt partner from its node to S, which
+       conducts only into the node and keeps the ratio of 5 in both directions.
+     - ``step`` bench, outside CI, schematic: 88 and 134 ms at ss for -1 and +1 nA, 43 to 90 ms at tt
+       and ff. ``stab.pm_att_deg`` includes stage 1 at both ends of vint's swing.
    * - 23
      - ``make wake CORNER=ff TEMP=0`` failed, because iverilog takes an exported TEMP as its temporary
        folder.
@@ -201,3 +204,11 @@ checks, read its netlists and benches, and ran benches kept apart from the proje
      - risks pm_attenuator and psrr
      - None needed. The loop keeps its margin on the extracted core.
      - ``stab.pm_att_deg`` on the extracted core: 72.2 to 75.0 degrees over the corners.
+   * - 28
+     - With the 0.5 nA pedestal, +1 nA at ss and 0 C leaves T_spil's junction to drain 0.63 nA from a
+       forward bias of vref at most. In 5 of 20 mismatch samples OP_att's output reached avss and the
+       servo lost its hold; the operating-point aid across Ci hid it as -27 to -61 mV.
+     - fails dc_offset_cold_mismatch
+     - Each of G_DC's 102 units has a diode-connected nfet_01v8_lvt partner, drawn in the core, as in
+       finding 22. The dcop bench fails when x or OP_h's summing node leaves vref by 10 mV.
+     - ``dc_offset_cold_mismatch``, 20 samples at ss: -5.57 to 3.07 mV on the schematic.

@@ -198,3 +198,32 @@ The first working power-on reset drew 0.15 uA at ff and 70 C, a sixth of the pow
 mirror ratio and quarter-size detector mirrors brought it to 0.06 uA (por block bench, ff, 70 C), and
 the power bench reads 0.124 uA for the whole macro in power-down at ff and 70 C (signoff sim, power,
 schematic).
+
+First attenuator passed little current into its input
+-----------------------------------------------------
+
+With vint at its upper rail after a -1 nA leakage step, current flows through R0 into the first
+attenuator, and the stage passed it only through its units' drain-well junctions. Their forward bias
+is at most vref, because the op-amp cannot take s below avss, so at ss and 0 C the stage gave 3.8 nA
+out for 111 nA in, where 22 nA was due (attenuator block bench, schematic). The integral path slewed
+at about a sixth of its rate, and the servo would have stayed at the rail for about 0.5 s. Each unit
+now has a diode-connected nfet_01v8_lvt partner from its node to s, five on the input and one on the
+output, which conducts only into the input. Partners see the same terminal voltages, so the ratio is
+5.02 at full swing at ss, and s stays 0.19 V above avss. The step bench at ss (signoff sim, step,
+schematic) reads 88 ms of recovery for -1 nA with dcout slewing at -1.35 mV/ms, and 134 ms for +1 nA.
+The kit's pd2nw diode was tried first for the extra junction and dropped, because it gave currents
+that were not physical for both area scalings tried.
+
+G_DC lost its hold at +1 nA over mismatch at ss
+-----------------------------------------------
+
+With the 0.5 nA pedestal, T_spil must drain the rest of +1 nA through its drain-well junction, forward
+biased by vref at most. At ss and 0 C the pedestal is 0.37 nA, and in 5 of 20 mismatch samples, where
+vref fell as low as 0.53 V, OP_att's output reached avss, x left vref and the servo ran to a rail
+(signoff run, dcop, ss, 20 samples, with the extracted core). The dcop bench's operating-point aid,
+100 MOhm across Ci, then carried the missing current and read -27 to -61 mV instead of a rail, and
+973 mV in one sample. G_DC now has a diode-connected nfet_01v8_lvt partner for each of its 102 pfet
+units, as the first attenuator has, which conducts only into in and x. The same run on the schematic
+reads -5.57 to 3.07 mV over the 20 samples (signoff sim, dcop, ss, 20 samples, schematic), and the
+noise at ff and 70 C moved from 9.47 to 9.57 pA. The dcop bench now prints a failing offset when x or
+OP_h's summing node is more than 10 mV off vref, so the aid can no longer hide a lost servo.

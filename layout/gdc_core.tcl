@@ -29,6 +29,13 @@ set pad_out [expr {$seg_l / 2.0 + 2.05}]
 set ring_gap 1.2
 set ring_w 0.5
 
+# nfet partners, the same 5 x 36 arrangement above the n-well, centred on t_spil's drain
+set n_gate_l 1.0
+set n_gate_w 4.0
+set n_pitch [expr {$n_gate_l + $sd}]
+set n_row_pitch 5.8
+set well_gap 1.0
+
 proc um {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -65,43 +72,88 @@ proc strip_net {row k} {
     return x
 }
 
-proc strip_x {k} {
-    global pitch sd
-    expr {$k * $pitch + $sd / 2.0}
+proc strip_x {x0 pitch k} {
+    global sd
+    expr {$x0 + $k * $pitch + $sd / 2.0}
 }
 
-set array_w [expr {$columns * $pitch + $sd}]
-set array_h [expr {($rows - 1) * $row_pitch + $gate_w}]
-
-# rows of units sharing diffusion, drains on even strips
-for {set row 0} {$row < $rows} {incr row} {
-    set y0 [expr {$row * $row_pitch}]
+# one row of units sharing diffusion, drains on even strips
+proc unit_row {x0 y0 gate_l gate_w diff contact device} {
+    global sd columns
+    set pitch [expr {$gate_l + $sd}]
     set y1 [expr {$y0 + $gate_w}]
-    rect pdiff 0 $y0 $array_w $y1
+    set half [expr {min(0.5, $gate_l / 2.0 - 0.2)}]
+    rect $diff $x0 $y0 [expr {$x0 + $columns * $pitch + $sd}] $y1
 
     # gates, each tied by local interconnect to the strip on its drain side
     for {set k 1} {$k <= $columns} {incr k} {
-        set gx [expr {$sd + ($k - 1) * $pitch}]
+        set gx [expr {$x0 + $sd + ($k - 1) * $pitch}]
         rect poly $gx [expr {$y0 - 0.13}] [expr {$gx + $gate_l}] [expr {$y1 + 0.47}]
-        rect pc [expr {$gx + 0.5}] [expr {$y1 + 0.24}] [expr {$gx + 1.5}] [expr {$y1 + 0.41}]
+        rect $device $gx $y0 [expr {$gx + $gate_l}] $y1
+        set pc_l [expr {$gx + $gate_l / 2.0 - $half}]
+        set pc_r [expr {$gx + $gate_l / 2.0 + $half}]
+        rect pc $pc_l [expr {$y1 + 0.24}] $pc_r [expr {$y1 + 0.41}]
         if {$k % 2 == 0} {
-            set sx [strip_x $k]
-            rect li [expr {$gx + 0.42}] [expr {$y1 + 0.24}] [expr {$sx + 0.085}] [expr {$y1 + 0.41}]
+            set sx [strip_x $x0 $pitch $k]
+            rect li [expr {$pc_l - 0.08}] [expr {$y1 + 0.24}] [expr {$sx + 0.085}] [expr {$y1 + 0.41}]
         } else {
-            set sx [strip_x [expr {$k - 1}]]
-            rect li [expr {$sx - 0.085}] [expr {$y1 + 0.24}] [expr {$gx + 1.58}] [expr {$y1 + 0.41}]
+            set sx [strip_x $x0 $pitch [expr {$k - 1}]]
+            rect li [expr {$sx - 0.085}] [expr {$y1 + 0.24}] [expr {$pc_r + 0.08}] [expr {$y1 + 0.41}]
         }
         rect li [expr {$sx - 0.085}] [expr {$y1 - 0.1}] [expr {$sx + 0.085}] [expr {$y1 + 0.41}]
     }
 
     # source and drain strips up to metal1
     for {set k 0} {$k <= $columns} {incr k} {
-        set sx [strip_x $k]
-        rect pdc [expr {$sx - 0.085}] [expr {$y0 + 0.1}] [expr {$sx + 0.085}] [expr {$y1 - 0.1}]
+        set sx [strip_x $x0 $pitch $k]
+        rect $contact [expr {$sx - 0.085}] [expr {$y0 + 0.1}] [expr {$sx + 0.085}] [expr {$y1 - 0.1}]
         rect li [expr {$sx - 0.085}] [expr {$y0 + 0.02}] [expr {$sx + 0.085}] [expr {$y1 - 0.02}]
         rect mcon [expr {$sx - 0.085}] [expr {$y0 + 0.4}] [expr {$sx + 0.085}] [expr {$y1 - 0.4}]
         rect m1 [expr {$sx - 0.13}] [expr {$y0 + 0.34}] [expr {$sx + 0.13}] [expr {$y1 - 0.34}]
     }
+}
+
+# tap ring of width ring_w with contacts down its middle, on metal1
+proc tap_ring {x0 y0 x1 y1 tap contact} {
+    global ring_w
+    foreach {xa ya xb yb} [list \
+            $x0 $y0 $x1 [expr {$y0 + $ring_w}] \
+            $x0 [expr {$y1 - $ring_w}] $x1 $y1 \
+            $x0 $y0 [expr {$x0 + $ring_w}] $y1 \
+            [expr {$x1 - $ring_w}] $y0 $x1 $y1] {
+        rect $tap $xa $ya $xb $yb
+        if {($xb - $xa) > ($yb - $ya)} {
+            set ym [expr {($ya + $yb) / 2.0}]
+            rect $contact [expr {$xa + 0.165}] [expr {$ym - 0.085}] [expr {$xb - 0.165}] [expr {$ym + 0.085}]
+            rect li $xa [expr {$ym - 0.165}] $xb [expr {$ym + 0.165}]
+            rect mcon [expr {$xa + 0.6}] [expr {$ym - 0.085}] [expr {$xb - 0.6}] [expr {$ym + 0.085}]
+            rect m1 $xa [expr {$ym - 0.165}] $xb [expr {$ym + 0.165}]
+        } else {
+            set xm [expr {($xa + $xb) / 2.0}]
+            rect $contact [expr {$xm - 0.085}] [expr {$ya + 0.165}] [expr {$xm + 0.085}] [expr {$yb - 0.165}]
+            rect li [expr {$xm - 0.165}] $ya [expr {$xm + 0.165}] $yb
+            rect mcon [expr {$xm - 0.085}] [expr {$ya + 0.3}] [expr {$xm + 0.085}] [expr {$yb - 0.3}]
+            rect m1 [expr {$xm - 0.165}] $ya [expr {$xm + 0.165}] $yb
+        }
+    }
+}
+
+# tap strips between the rows, for the 15 um latch-up rule
+proc tap_strips {x0 x1 base row_pitch gate_w tap contact} {
+    global rows
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set ty [expr {$base + $row * $row_pitch + $gate_w + 1.0}]
+        rect $tap $x0 [expr {$ty - 0.25}] $x1 [expr {$ty + 0.25}]
+        rect $contact [expr {$x0 + 0.6}] [expr {$ty - 0.085}] [expr {$x1 - 0.6}] [expr {$ty + 0.085}]
+        rect li $x0 [expr {$ty - 0.165}] $x1 [expr {$ty + 0.165}]
+    }
+}
+
+set array_w [expr {$columns * $pitch + $sd}]
+set array_h [expr {($rows - 1) * $row_pitch + $gate_w}]
+
+for {set row 0} {$row < $rows} {incr row} {
+    unit_row 0 [expr {$row * $row_pitch}] $gate_l $gate_w pdiff pdc pfet
 }
 
 # n-well tap ring on s
@@ -109,42 +161,31 @@ set rx0 [expr {-$ring_gap - $ring_w}]
 set ry0 [expr {-$ring_gap - $ring_w}]
 set rx1 [expr {$array_w + $ring_gap + $ring_w}]
 set ry1 [expr {$array_h + $ring_gap + $ring_w}]
-foreach {x1 y1 x2 y2} [list \
-        $rx0 $ry0 $rx1 [expr {$ry0 + $ring_w}] \
-        $rx0 [expr {$ry1 - $ring_w}] $rx1 $ry1 \
-        $rx0 $ry0 [expr {$rx0 + $ring_w}] $ry1 \
-        [expr {$rx1 - $ring_w}] $ry0 $rx1 $ry1] {
-    rect nsd $x1 $y1 $x2 $y2
-    set cx [expr {($x2 - $x1) > ($y2 - $y1)}]
-    if {$cx} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        rect nsc [expr {$x1 + 0.165}] [expr {$ym - 0.085}] [expr {$x2 - 0.165}] [expr {$ym + 0.085}]
-        rect li $x1 [expr {$ym - 0.165}] $x2 [expr {$ym + 0.165}]
-        rect mcon [expr {$x1 + 0.6}] [expr {$ym - 0.085}] [expr {$x2 - 0.6}] [expr {$ym + 0.085}]
-        rect m1 $x1 [expr {$ym - 0.165}] $x2 [expr {$ym + 0.165}]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        rect nsc [expr {$xm - 0.085}] [expr {$y1 + 0.165}] [expr {$xm + 0.085}] [expr {$y2 - 0.165}]
-        rect li [expr {$xm - 0.165}] $y1 [expr {$xm + 0.165}] $y2
-        rect mcon [expr {$xm - 0.085}] [expr {$y1 + 0.3}] [expr {$xm + 0.085}] [expr {$y2 - 0.3}]
-        rect m1 [expr {$xm - 0.165}] $y1 [expr {$xm + 0.165}] $y2
-    }
-}
-
-# tap strips between the rows, for the 15 um latch-up rule
-for {set row 0} {$row < $rows - 1} {incr row} {
-    set ty [expr {$row * $row_pitch + $gate_w + 1.0}]
-    rect nsd $rx0 [expr {$ty - 0.25}] $rx1 [expr {$ty + 0.25}]
-    rect nsc [expr {$rx0 + 0.6}] [expr {$ty - 0.085}] [expr {$rx1 - 0.6}] [expr {$ty + 0.085}]
-    rect li $rx0 [expr {$ty - 0.165}] $rx1 [expr {$ty + 0.165}]
-}
+tap_ring $rx0 $ry0 $rx1 $ry1 nsd nsc
+tap_strips $rx0 $rx1 0 $row_pitch $gate_w nsd nsc
 rect nwell [expr {$rx0 - 0.18}] [expr {$ry0 - 0.18}] [expr {$rx1 + 0.18}] [expr {$ry1 + 0.18}]
+
+# nfet partner rows, with their substrate tap ring on avss
+set n_x0 [expr {[strip_x 0 $pitch $spil_drain] - [strip_x 0 $n_pitch $spil_drain]}]
+set n_array_w [expr {$columns * $n_pitch + $sd}]
+set n_array_h [expr {($rows - 1) * $n_row_pitch + $n_gate_w}]
+set nrx0 [expr {$n_x0 - $ring_gap - $ring_w}]
+set nry0 [expr {$ry1 + 0.18 + $well_gap}]
+set nrx1 [expr {$n_x0 + $n_array_w + $ring_gap + $ring_w}]
+set n_base [expr {$nry0 + $ring_w + $ring_gap}]
+set nry1 [expr {$n_base + $n_array_h + $ring_gap + $ring_w}]
+for {set row 0} {$row < $rows} {incr row} {
+    unit_row $n_x0 [expr {$n_base + $row * $n_row_pitch}] $n_gate_l $n_gate_w ndiff ndc nfetlvt
+}
+tap_ring $nrx0 $nry0 $nrx1 $nry1 psd psc
+tap_strips $nrx0 $nrx1 $n_base $n_row_pitch $n_gate_w psd psc
 
 # metal2 buses, s low in each row and x above it
 # s reaches the ring at both ends, x runs past the ring to a strap down to r_att
 set ring_l [expr {$rx0 + $ring_w / 2.0}]
 set ring_r [expr {$rx1 - $ring_w / 2.0}]
 set strap_x [expr {$rx1 + 1.0}]
+set in_top [expr {$nry1 + 2.0}]
 for {set row 0} {$row < $rows} {incr row} {
     set y0 [expr {$row * $row_pitch}]
     set sy [expr {$y0 + 1.3}]
@@ -156,25 +197,61 @@ for {set row 0} {$row < $rows} {incr row} {
     set has_x 0
     for {set k 0} {$k <= $columns} {incr k} {
         set net [strip_net $row $k]
-        set sx [strip_x $k]
+        set sx [strip_x 0 $pitch $k]
         if {$net eq "s"} {
             rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
         } elseif {$net eq "x"} {
             rect via1 [expr {$sx - 0.13}] [expr {$xy - 0.13}] [expr {$sx + 0.13}] [expr {$xy + 0.13}]
             set has_x 1
         } else {
-            # t_spil's shared drain leaves on metal3 over the rows above
+            # t_spil's shared drain leaves on metal3 over the rows above, through the nfet array
             rect m2 [expr {$sx - 0.3}] [expr {$y0 + 7.9}] [expr {$sx + 0.3}] [expr {$y0 + 9.0}]
             rect via1 [expr {$sx - 0.13}] [expr {$y0 + 7.95}] [expr {$sx + 0.13}] [expr {$y0 + 8.21}]
             rect via2 [expr {$sx - 0.14}] [expr {$y0 + 8.5}] [expr {$sx + 0.14}] [expr {$y0 + 8.78}]
-            rect m3 [expr {$sx - 0.3}] [expr {$y0 + 8.4}] [expr {$sx + 0.3}] [expr {$ry1 + 2.0}]
-            pin in metal3 [expr {$sx - 0.3}] [expr {$ry1 + 1.4}] [expr {$sx + 0.3}] [expr {$ry1 + 2.0}] 1
+            rect m3 [expr {$sx - 0.3}] [expr {$y0 + 8.4}] [expr {$sx + 0.3}] $in_top
+            pin in metal3 [expr {$sx - 0.3}] [expr {$in_top - 0.6}] [expr {$sx + 0.3}] $in_top 1
         }
     }
     if {$has_x} {
-        rect m2 [expr {[strip_x 2] - 0.3}] [expr {$xy - 0.3}] [expr {$strap_x + 0.6}] [expr {$xy + 0.3}]
+        rect m2 [expr {[strip_x 0 $pitch 2] - 0.3}] [expr {$xy - 0.3}] [expr {$strap_x + 0.6}] [expr {$xy + 0.3}]
     }
 }
+
+# nfet buses, as in the pfet rows but with s taken to a strap of its own left of the avss ring
+# the strap lands on the top of the n-well ring, which is s
+set s_strap_x [expr {$nrx0 - 1.0}]
+for {set row 0} {$row < $rows} {incr row} {
+    set y0 [expr {$n_base + $row * $n_row_pitch}]
+    set sy [expr {$y0 + 0.7}]
+    set xy [expr {$y0 + 1.55}]
+    rect m2 [expr {$s_strap_x - 0.3}] [expr {$sy - 0.3}] [expr {[strip_x $n_x0 $n_pitch $columns] + 0.3}] \
+        [expr {$sy + 0.3}]
+    set has_x 0
+    for {set k 0} {$k <= $columns} {incr k} {
+        set net [strip_net $row $k]
+        set sx [strip_x $n_x0 $n_pitch $k]
+        if {$net eq "s"} {
+            rect via1 [expr {$sx - 0.13}] [expr {$sy - 0.13}] [expr {$sx + 0.13}] [expr {$sy + 0.13}]
+        } elseif {$net eq "x"} {
+            rect via1 [expr {$sx - 0.13}] [expr {$xy - 0.13}] [expr {$sx + 0.13}] [expr {$xy + 0.13}]
+            set has_x 1
+        } else {
+            # the partners' shared drain meets t_spil's metal3 as it passes
+            rect m2 [expr {$sx - 0.3}] [expr {$y0 + 2.2}] [expr {$sx + 0.3}] [expr {$y0 + 3.35}]
+            rect via1 [expr {$sx - 0.13}] [expr {$y0 + 2.25}] [expr {$sx + 0.13}] [expr {$y0 + 2.51}]
+            rect via2 [expr {$sx - 0.14}] [expr {$y0 + 2.85}] [expr {$sx + 0.14}] [expr {$y0 + 3.13}]
+        }
+    }
+    if {$has_x} {
+        rect m2 [expr {[strip_x $n_x0 $n_pitch 2] - 0.3}] [expr {$xy - 0.3}] [expr {$strap_x + 0.6}] \
+            [expr {$xy + 0.3}]
+        set n_strap_top [expr {$xy + 0.3}]
+    }
+}
+set ring_top [expr {$ry1 - $ring_w / 2.0}]
+rect m2 [expr {$s_strap_x - 0.3}] [expr {$ring_top - 0.3}] [expr {$s_strap_x + 0.3}] \
+    [expr {$n_base + ($rows - 1) * $n_row_pitch + 1.0}]
+rect via1 [expr {$s_strap_x - 0.13}] [expr {$ring_top - 0.13}] [expr {$s_strap_x + 0.13}] [expr {$ring_top + 0.13}]
 
 # r_att bank below the array, turned so that its segments run along the rows
 # the generated cell is flattened, so the segments' geometry is taken from its box
@@ -238,7 +315,7 @@ foreach {net j} [list x 1 mid $mid_joint vh [expr {$segments - 2}]] {
     if {$net eq "x"} {
         rect m2 [expr {$exit_x + 0.2}] [expr {$y - 0.3}] $strap_x [expr {$y + 0.3}]
         set strap_top [expr {($rows - 2) * $row_pitch + 3.6}]
-        rect m2 $strap_x $y [expr {$strap_x + 0.6}] $strap_top
+        rect m2 $strap_x $y [expr {$strap_x + 0.6}] $n_strap_top
         pin x metal2 $strap_x [expr {$strap_top - 0.6}] [expr {$strap_x + 0.6}] $strap_top 2
     } else {
         rect m2 [expr {$exit_x - 0.2}] [expr {$y - 0.3}] [expr {$port_x + 0.6}] [expr {$y + 0.3}]
@@ -246,6 +323,13 @@ foreach {net j} [list x 1 mid $mid_joint vh [expr {$segments - 2}]] {
             [expr {$net eq "mid" ? 4 : 5}]
     }
 }
+
+# the nfet ring reaches avss on metal1 down the left side, to the top of the guard ring
+set guard_x [expr {[lindex $bbox 0] / 200.0 + 0.9}]
+set guard_y [expr {[lindex $bbox 3] / 200.0 - 0.3}]
+set n_ring_y [expr {$nry0 + $ring_w / 2.0}]
+rect m1 [expr {$guard_x - 0.2}] $guard_y [expr {$guard_x + 0.2}] [expr {$n_ring_y + 0.165}]
+rect m1 [expr {$guard_x - 0.2}] [expr {$n_ring_y - 0.165}] $nrx0 [expr {$n_ring_y + 0.165}]
 
 # s on the ring, avss on the guard ring next to a dummy
 set ring_y [expr {$array_h / 2.0}]

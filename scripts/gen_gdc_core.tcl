@@ -2,6 +2,7 @@
 # writes the G_DC pair as separate unit instances, and R_att, to spice/gdc_core.spice or to the path given
 
 set unit "sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6"
+set partner "sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6"
 set ratio 50
 set spil_units 2
 set dummies 78
@@ -26,8 +27,19 @@ for {set i 1} {$i <= $ratio * $spil_units} {incr i} {
     puts $out "xatt$i x x s s $unit"
 }
 puts $out ""
+puts $out "* nfet partners, which carry the current into in and x once the leakage exceeds the pedestal;"
+puts $out "* each sees the same terminal voltages as its pfet, so the ratio holds in both directions"
+puts $out "xspiln1 in in s avss $partner"
+for {set i 2} {$i <= $spil_units} {incr i} {
+    puts $out "xspiln$i in in s avss $partner"
+}
+for {set i 1} {$i <= $ratio * $spil_units} {incr i} {
+    puts $out "xattn$i x x s avss $partner"
+}
+puts $out ""
 puts $out "* dummy ring, off"
 puts $out "xdummy s s s s $unit m=$dummies  ; two full rows and both ends of the three inner rows"
+puts $out "xdummyn s s s avss $partner m=$dummies  ; in the same places as the pfet dummies"
 puts $out ""
 puts $out "* r_att, two halves of straight segments in series, mid for the filter capacitor"
 set nodes [list x]

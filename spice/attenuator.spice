@@ -1,6 +1,7 @@
 .subckt attenuator xin amp xout vref vbn vbp avdd avss ratio=10
 
-* amp is the op-amp input, tied to x_in by the servo; x_in held at vref, the output current is the input current over ratio, sign inverted
+* amp is the op-amp input, tied to x_in by the servo
+* x_in held at vref, the output current is the input current over ratio, sign inverted
 xop vref amp s vbn vbp avdd avss ota_att
 
 * current out of x_in
@@ -11,7 +12,7 @@ xspil xout xout s s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=10.6 
 * diode-connected nfets carry it, because the pfets' drain-well junctions are forward-biased by
 * vref at most and pass under 4 nA out at ss and 0 C
 xattn xin xin s avss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 m={ratio}  ; lvt, 24 nA a unit at 0.42 V, which leaves s 0.2 V above avss at ss
-xspiln xout xout s avss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6  ; one unit, same v_gs as its partners
+xspiln xout xout s avss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6  ; one unit, same v_gs as its partners, and under 1% of the pfet's conductance at zero current, ff 70 C
 
 cws s avss 10f  ; wire estimate
 .ends

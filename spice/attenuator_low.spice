@@ -1,7 +1,7 @@
 .subckt attenuator_low xin amp xout vref vbn vbp avdd avss ratio=10
 
 * amp is the op-amp input, tied to x_in by the servo
-* same stage as attenuator, for the later stages that carry 16 nA at most
+* same stage as attenuator without its nfet units, for the later stages that carry 16 nA at most
 * the units are standard-vt, because the zero-current conductance of an lvt unit turns the offset
 * between two op-amps into an error current that reaches op_h's summing node undivided
 xop vref amp s vbn vbp avdd avss ota_att
