@@ -28,7 +28,11 @@ The integrator gives vint = vref - Q/Ci and the differentiator gives out = vref 
 the band, so the transimpedance needs no trim. H(s) is an inverting PI stage whose integral resistor
 of 70 GOhm is R0 divided down by four current attenuators. It drives G_DC = 1 / (50 R_att), a matched
 pfet pair of ratio 50 whose small device T_spil sources current into the input against a fixed
-pedestal sink.
+pedestal sink of 0.5 nA. The pedestal is kept small because its shot noise and T_spil's dominate the
+input noise. Leakage above it is drained into the pair's common node through diode-connected nfet
+partners of the 102 pfet units, which conduct only in that direction and keep the ratio of 50. The
+first attenuator stage has such partners too, so that the servo slews at its full rate in both
+directions after a step.
 
 RESULTS_PLACEHOLDER
 
