@@ -89,6 +89,10 @@ laid aid vint 1e13
 .nodeset v(lo1_r)=0.7 v(lo2_r)=0.7 v(hi1_r)=0.7 v(hi2_r)=0.7
 .nodeset v(xservo.xstage1.s)=0.7 v(xservo.xstage2.s)=0.7 v(xservo.xstage3.s)=0.7 v(xservo.xstage4.s)=0.7
 
+* newton from the starting guesses rarely converges here, so give up after 30 iterations and go
+* on to gmin stepping, which finds the same operating point in half the time
+.option itl1=30
+
 .control
 * return ratio from voltage injection (tv) and current injection (ti)
 define loopgain(tv, ti) (tv * ti - 1) / (tv + ti + 2)
@@ -113,49 +117,64 @@ foreach case 1 2 3
     set loops = ( int h servo )
   end
 
+  * every margin fails, and no loop is measured, if the servo has not brought vint back to vref
+  op
+  let vint_error = abs(v(vint) - v(vref))
+  set vint_off = 0
+  if vint_error gt 0.05
+    set vint_off = 1
+    echo "operating point of the $mode case has vint $&vint_error V off vref"
+  end
+
   foreach loop $loops
-    * the servo loop crosses near 100 Hz, every amplifier loop above 100 kHz
-    set fstart = 10k
-    set fstop = 100meg
-    strcmp differs $loop servo
-    if $differs = 0
-      set fstart = 1
-      set fstop = 1meg
-    end
-    alter v{$loop}_probe acmag = 1
-    ac dec 10 $fstart $fstop
-    let tv = -v({$loop}_r) / v({$loop}_f)
-    set voltage_plot = $curplot
-    alter v{$loop}_probe acmag = 0
-    alter i{$loop}_probe acmag = 1
-    ac dec 10 $fstart $fstop
-    alter i{$loop}_probe acmag = 0
-    let ti = -i(v{$loop}_probe) / (1 + i(v{$loop}_probe))
-    let loop_gain = loopgain({$voltage_plot}.tv, ti)
-    let gain = mag(loop_gain)
-    let phase = 180 / pi * ph(loop_gain)
-    let crossover = -1
-    meas ac crossover when gain=1 fall=1 > /dev/null
-    if crossover lt 0
-      echo "loop $loop, $mode: no unity-gain crossing found"
-      let margin = -180
+    if $vint_off = 1
+      set pm_{$loop}_{$mode} = -180
+      set slow_{$loop}_{$mode} = 0
+      set fast_{$loop}_{$mode} = 0
     else
-      meas ac phase_crossover find phase at=crossover > /dev/null
-      if phase_crossover gt 0
-        let margin = phase_crossover - 180
-      else
-        let margin = phase_crossover + 180
+      * the servo loop crosses near 100 Hz, every amplifier loop above 100 kHz
+      set fstart = 10k
+      set fstop = 100meg
+      strcmp differs $loop servo
+      if $differs = 0
+        set fstart = 1
+        set fstop = 1meg
       end
-      echo "loop $loop, $mode: unity gain at $&crossover Hz, phase margin $&margin deg"
+      alter v{$loop}_probe acmag = 1
+      ac dec 10 $fstart $fstop
+      let tv = -v({$loop}_r) / v({$loop}_f)
+      set voltage_plot = $curplot
+      alter v{$loop}_probe acmag = 0
+      alter i{$loop}_probe acmag = 1
+      ac dec 10 $fstart $fstop
+      alter i{$loop}_probe acmag = 0
+      let ti = -i(v{$loop}_probe) / (1 + i(v{$loop}_probe))
+      let loop_gain = loopgain({$voltage_plot}.tv, ti)
+      let gain = mag(loop_gain)
+      let phase = 180 / pi * ph(loop_gain)
+      let crossover = -1
+      meas ac crossover when gain=1 fall=1 > /dev/null
+      if crossover lt 0
+        echo "loop $loop, $mode: no unity-gain crossing found"
+        let margin = -180
+      else
+        meas ac phase_crossover find phase at=crossover > /dev/null
+        if phase_crossover gt 0
+          let margin = phase_crossover - 180
+        else
+          let margin = phase_crossover + 180
+        end
+        echo "loop $loop, $mode: unity gain at $&crossover Hz, phase margin $&margin deg"
+      end
+      set pm_{$loop}_{$mode} = "$&margin"
+      if $differs = 0
+        meas ac phase_slow find phase at=4.4 > /dev/null
+        meas ac phase_fast find phase at=300 > /dev/null
+        set slow_{$loop}_{$mode} = "$&phase_slow"
+        set fast_{$loop}_{$mode} = "$&phase_fast"
+      end
+      destroy $voltage_plot
     end
-    set pm_{$loop}_{$mode} = "$&margin"
-    if $differs = 0
-      meas ac phase_slow find phase at=4.4 > /dev/null
-      meas ac phase_fast find phase at=300 > /dev/null
-      set slow_{$loop}_{$mode} = "$&phase_slow"
-      set fast_{$loop}_{$mode} = "$&phase_fast"
-    end
-    destroy $voltage_plot
   end
 end
 

@@ -45,8 +45,9 @@ extracted gdc_core and the schematic of every other block.
 Channel rows
 ------------
 
-Every channel row run here is met at every crossing. The noise bench runs at 0 and 70 C at each
-crossing, and the figure is the larger of the two.
+Every channel row run here is met at every crossing. The noise row sets its own temperatures, so at
+each crossing the noise bench runs at 0 and 70 C with the crossing's process, supply and passives, and
+the figure is the larger of the two.
 
 .. list-table::
    :header-rows: 1
@@ -57,30 +58,30 @@ crossing, and the figure is the larger of the two.
      - Offset at 1 nA, either sign (mV)
      - Leakage read (nA)
    * - ss_hot
-     - 312.5
-     - 7.80
+     - 314.5
+     - 7.83
      - 3.11 to 3.13
-     - 1.154
+     - 1.153
    * - ff_cold
      - 436.5
-     - 9.57
+     - 9.58
      - -1.28
-     - 0.898
+     - 0.897
    * - ff_low_hot
-     - 429.0
-     - 9.37
+     - 437.7
+     - 9.39
      - 1.99 to 2.01
-     - 0.935
+     - 0.934
    * - tt_passives_high
-     - 303.9
-     - 8.08
+     - 304.1
+     - 8.10
      - -1.17
-     - 1.167
+     - 1.165
    * - tt_passives_low
-     - 449.4
-     - 9.23
+     - 450.2
+     - 9.25
      - -1.30
-     - 0.879
+     - 0.877
 
 Blocks
 ------
@@ -92,32 +93,32 @@ Blocks
      - bias: core current (uA), vref (V), pedestal (nA)
      - ota_fc: loop margin normal and fast (deg), psrr at 100 kHz (dB)
      - ota_miller: loop margin (deg), noise at 100 kHz (nV/rtHz)
-     - ota_att: loop margin (deg), S range (V)
+     - ota_att: lower loop margin of vh 0.25 V above and below vref (deg), S range (V)
    * - ss_hot
      - 1.92, 0.762, 0.432
      - 89.3 and 50.4, 48.4
      - 63.6, 36.3
-     - 74.3, 0.351 to 1.388
+     - 64.2, 0.485 to 1.388
    * - ff_cold
      - 2.24, 0.670, 0.618
      - 89.3 and 87.3, 49.8
      - 62.3, 39.2
-     - 73.5, 0.063 to 1.437
+     - 62.7, 0.358 to 1.437
    * - ff_low_hot
      - 2.56, 0.785, 0.674
      - 88.5 and 66.8, 44.9
      - 61.8, 42.7
-     - 72.1, 0.365 to 1.399
+     - 62.9, 0.536 to 1.399
    * - tt_passives_high
      - 1.76, 0.699, 0.440
      - 89.9 and 91.6, 51.5
      - 64.0, 34.7
-     - 75.4, 0.172 to 1.407
+     - 65.8, 0.402 to 1.407
    * - tt_passives_low
      - 2.36, 0.701, 0.584
      - 88.6 and 79.0, 49.4
      - 61.4, 40.9
-     - 71.8, 0.164 to 1.420
+     - 60.7, 0.396 to 1.420
 
 .. list-table::
    :header-rows: 1

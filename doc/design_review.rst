@@ -125,7 +125,7 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - cannot work
      - Already handled: Cmid is 2 pF on R_att's midpoint, whose two 1 MOhm halves put its pole near
        160 kHz, far above the fast crossover near 8 kHz.
-     - ``stab.pm_servo_deg``, fast mode, every corner: 54.0 to 54.6 degrees (signoff sim, extracted
+     - ``stab.pm_servo_deg``, fast mode, every corner: 54.2 to 54.5 degrees (``.ci/run``, extracted
        core).
    * - 18
      - Bandwidth and supply rejection passed on the schematic, while the specification holds them on
@@ -133,7 +133,8 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - fails psrr
      - gdc_core is drawn (``layout/gdc_core.tcl``), DRC clean and LVS matched, and its layout key in
        the channel's configuration puts its extracted netlist into every channel bench. A missing
-       layout fails the run. The extracted core puts 8.7 fF on ``in``, none of it to avdd.
+       layout fails the run. The core has no avdd net, and its extraction puts 15.5 fF of wiring on
+       ``in``.
      - ``ac.bw_khz`` and ``psrr.iin_pk_pa`` at every corner on the extracted core; the
        ``gdc_transconductance`` row of the core's own configuration.
    * - 19
@@ -151,7 +152,7 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - fails noise
      - The pedestal is 0.5 nA (0.37 to 0.70 nA over corners). Above it G_DC passes through zero and
        nfet partners of the pair drain the rest at the same ratio of 50 (finding 28).
-     - ``noise.in_rms_pa`` at both temperature ends of every corner. The
+     - ``noise.in_rms_pa`` at both temperature ends of every corner: 7.21 to 9.58 pA. The
        ``dc_offset_cold_mismatch`` row holds the offset at 1 nA over 20 samples at ss and 0 C, where
        the pedestal is smallest.
    * - 21
@@ -198,12 +199,15 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - risks wake
      - The wake record is 6 ms, and vint's largest excursion after ready is a row of the project's
        own. A half-size dummy switch on ``in`` takes back the acquisition switches' charge at release.
-     - ``wake.vint_peak_mv`` at every corner: 5.3 mV at tt, 11.6 mV before the dummy.
+     - ``wake.vint_peak_mv`` at every corner: 3.1 to 23.9 mV (``.ci/run``); at tt 11.6 mV before the
+       dummy and 5.3 mV after it (signoff sim, wake, tt).
    * - 27
-     - The drawn core puts 211 fF between x and S, against the 20 fF estimate, inside OP_att's loop.
+     - The drawn core puts 320 fF of wiring on x, most of it to S, against the 20 fF estimate, inside
+       OP_att's loop.
      - risks pm_attenuator and psrr
      - None needed. The loop keeps its margin on the extracted core.
-     - ``stab.pm_att_deg`` on the extracted core: 72.2 to 75.0 degrees over the corners.
+     - ``stab`` on the extracted core at tt: OP_att's loop reads 63.4 and 67.6 degrees at +1 and -1 nA.
+       The row's worst, 57.6 degrees, is stage 1 at vint's lower rail.
    * - 28
      - With the 0.5 nA pedestal, +1 nA at ss and 0 C leaves T_spil's junction to drain 0.63 nA from a
        forward bias of vref at most. In 5 of 20 mismatch samples OP_att's output reached avss and the

@@ -34,7 +34,60 @@ partners of the 102 pfet units, which conduct only in that direction and keep th
 first attenuator stage has such partners too, so that the servo slews at its full rate in both
 directions after a step.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below is from one run of `.ci/run` on a clean clone, which runs `signoff run` on
+`signoff/flutia.toml` and `signoff/gdc_core.toml`. gdc_core is its drawn layout, extracted with its
+capacitances, in every bench; every other block is its schematic with estimated wire loads. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C); the noise row also runs at 0 and
+70 C at every corner, and the mismatch rows take 20 fixed-seed samples. The limits are the
+specification's. RUN_VERDICT
+
+| row | limit | result (worst) | where | range over the runs |
+|---|---|---|---|---|
+| bandwidth, 1 pF source | at least 200 kHz | 308.3 kHz | ss | 308.3 to 450.9 kHz |
+| input-referred noise, 100 Hz to 100 kHz | at most 12 pA | 9.58 pA | ff, 70 C | 7.21 to 9.58 pA |
+| integrator offset, 1 nA of either sign | within 50 mV | 1.99 mV | ff | -1.22 to 1.99 mV |
+| the same over 20 mismatch samples | within 50 mV | -5.73 mV | tt, sample 11 | -5.73 to 2.83 mV |
+| wake-up settling, 1 nA | at most 1 ms | 0.496 ms | ff | 0.081 to 0.496 ms |
+| 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.5 pA | ss | 19.2 to 23.5 pA |
+| active power | at most 1.8 mW | 1.00 mW | tt | |
+| power-down current at 70 C | at most 1 uA | 0.124 uA | ff | 0.017 to 0.124 uA |
+| transimpedance at 10 kHz after wake-up | 90 to 110 MOhm | 100.3 MOhm | tt | |
+| transimpedance at 10 kHz over corners | 75 to 125 MOhm | 92.9 MOhm | ff | 92.9 to 106.4 MOhm |
+| integrator loop margin, both modes | at least 45 deg | 69.6 deg | ss | 69.6 to 89.9 deg |
+| differentiator loop margin | at least 45 deg | 62.8 deg | ss | 62.8 to 64.0 deg |
+| attenuator op-amp loops, every stage at zero current and at vint's rails | at least 45 deg | 57.6 deg | ff | 57.6 to 57.8 deg |
+| H(s) op-amp, both modes | at least 45 deg | 64.6 deg | ss | 64.6 to 68.8 deg |
+| DC servo loop, both modes | at least 45 deg | 54.2 deg | tt | 54.2 to 54.5 deg |
+| bias start-up | at most 100 us | 0.77 us | ss | 0.29 to 0.77 us |
+| recovery on the model, model agreement | | not built yet | | |
+| sequencer bench and flow | | not built yet | | |
+| bandwidth, stretch | at least 1 MHz | 308.3 kHz, unmet | ss | |
+| leakage read mismatch, stretch | sigma/mean at most 0.02 | 0.092, unmet | tt, 20 samples | |
+
+Rows of the project's own:
+
+| row | limit | result (worst) | where | range over the runs |
+|---|---|---|---|---|
+| integrator offset at 1 nA over 20 mismatch samples at ss | within 50 mV | -5.57 mV | ss, sample 11 | -5.57 to 3.08 mV |
+| vint's largest excursion after ready | at most 50 mV | 23.9 mV | ss | 3.1 to 23.9 mV |
+| ready after 100 us supply ramps in either order, pd low | 400 to 600 us | 545 us | ss, dvdd first | 465 to 545 us |
+| vref when ready rises | 0.55 to 0.9 V | 0.616 V | ss | 0.616 to 0.821 V |
+| output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.094 to 0.506 ms |
+| ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | |
+| G_DC of the extracted core alone | 7 to 11 nS | 8.88 nS | ss | 8.88 to 10.57 nS |
+
+The leakage read spreads by 9% over mismatch, more than the 3 to 6% that the plan expected, because
+the offsets of OP_int and OP_att move T_spil's V_SG directly.
+
+Runs kept outside CI are recorded in `doc/crossings.rst` (each block and the channel's ac, noise and
+dcop benches at the crossings of the ranges) and in `doc/failures.rst`. The transistor record of a
+1 nA step (`step` bench, schematic) recovers in 88 and 134 ms at ss for -1 and +1 nA, and in 43 to 90 ms
+at tt and ff; the recover row itself is judged on the model, which is not built yet.
+
+Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 ## Ports
 
