@@ -23,9 +23,6 @@ isense 0 in dc 1n
 cload out 0 5p
 cdc dcout 0 1p
 
-* newton from the starting guesses rarely converges here, so give up after 30 iterations and go
-* on to gmin stepping, which finds the same operating point in half the time
-.option itl1=30
 
 .control
 * from zero out to 1 nA of either sign in steps, each point starting from the one before; the

@@ -227,3 +227,25 @@ units, as the first attenuator has, which conducts only into in and x. The same 
 reads -5.57 to 3.07 mV over the 20 samples (signoff sim, dcop, ss, 20 samples, schematic), and the
 noise at ff and 70 C moved from 9.47 to 9.57 pA. The dcop bench now prints a failing offset when x or
 OP_h's summing node is more than 10 mV off vref, so the aid can no longer hide a lost servo.
+
+Planted servo fault crashed the stab bench
+------------------------------------------
+
+With the servo's last stage removed, the operating point of the stab bench has vint 1.07 V off vref,
+and the loop-gain arithmetic divided by zero, so the planted fault gave no figure instead of a failing
+one (``.ci/run``, faults). The stab bench now checks vint after each operating point and prints every
+margin as -180 degrees without measuring when vint is more than 50 mV off vref; the fault then fails
+``pm_servo_loop`` at -180 degrees (signoff sim on a patched copy, stab, tt).
+
+CI over its 30 minutes
+----------------------
+
+The first clean-clone run with the extracted core took 2,826 s. Every AC analysis of the stab bench
+and every point of the dcop bench's sweeps recomputes the operating point, and Newton from the
+starting guesses spent up to 1,000 iterations before gmin stepping, which then found the solution.
+The stab bench now stops Newton after 30 iterations, which gives the same operating points (three of
+them at tt, compared to the last digit printed) in about half the time, and the dcop bench sweeps the
+leakage in 0.5 nA steps instead of 0.1 nA, which read the same offsets at ss. The same 30 iterations
+were tried in the dcop bench and taken out again: in one of the 20 mismatch samples at ss, gmin and
+source stepping then failed, and ngspice's transient fallback found a state with vint 1.09 V off vref
+(``.ci/run``, dcop, ss, sample 19), where the run before had read an ordinary offset.

@@ -82,9 +82,11 @@ The leakage read spreads by 9% over mismatch, more than the 3 to 6% that the pla
 the offsets of OP_int and OP_att move T_spil's V_SG directly.
 
 Runs kept outside CI are recorded in `doc/crossings.rst` (each block and the channel's ac, noise and
-dcop benches at the crossings of the ranges) and in `doc/failures.rst`. The transistor record of a
-1 nA step (`step` bench, schematic) recovers in 88 and 134 ms at ss for -1 and +1 nA, and in 43 to 90 ms
-at tt and ff; the recover row itself is judged on the model, which is not built yet.
+dcop benches at the crossings of the ranges) and in `doc/failures.rst`. On transistors, the channel
+recovers from a 1 nA step within 50 mV in 88 and 134 ms at ss for -1 and +1 nA (signoff sim, step
+bench, ss, extracted core), and in 43 to 90 ms at tt and ff (the same bench on the schematic, before
+G_DC's nfet partners were added). The recover row itself is judged on the model, which is not built
+yet.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -112,8 +114,22 @@ servo in fast mode, and at cycle 50 the capacitor is disconnected, the servo ret
 
 A power-on reset watches avdd and dvdd and acts as `pd` until both are valid, so the supplies may come
 up in either order with `pd` held low. The sequencer's reset is asserted at once by `pd` or the power-on
-reset and released through two flops on the clock. Its thresholds lie from 1.05 to 1.39 V on avdd and
-from 1.20 to 1.44 V on dvdd over the three corners (por block bench).
+reset and released through two flops on the clock. Its rising thresholds lie from 1.05 to 1.39 V on
+avdd and from 1.20 to 1.44 V on dvdd at tt, ss and ff (por block bench, signoff sim). It does not
+detect a slow fall of avdd at ss and 70 C, which the specification does not ask for; the case stands
+in the pending list.
+
+## Drawn core
+
+G_DC's core, gdc_core, is drawn by `layout/gdc_core.tcl` in Magic: 102 pfet_01v8 units (W = 10 um,
+L = 2 um) in one n-well on S, T_spil's two units at the centre among T_att's 100, a ring of 78 dummies,
+the 102 nfet_01v8_lvt partners in an array of the same arrangement beside the well, and R_att as 20
+straight res_high_po segments with a dummy at each end, split at its midpoint. The cell is
+107.8 x 116.0 um. Magic finds no DRC error, Netgen matches it to `spice/gdc_core.spice`, and its
+capacitance-only extraction is what every channel bench simulates; the wiring adds 15.5 fF on `in`
+and 320 fF on x (`make pex`).
+
+![gdc_core layout](doc/gdc_core_layout.png)
 
 ## Use
 
