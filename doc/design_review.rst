@@ -168,8 +168,9 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - fails recover
      - Each unit of stage 1 has a diode-connected nfet_01v8_lvt partner from its node to S, which
        conducts only into the node and keeps the ratio of 5 in both directions.
-     - ``step`` bench, outside CI, schematic: 88 and 134 ms at ss for -1 and +1 nA, 43 to 90 ms at tt
-       and ff. ``stab.pm_att_deg`` includes stage 1 at both ends of vint's swing.
+     - ``step`` bench, outside CI: 88 and 134 ms at ss for -1 and +1 nA (signoff sim, extracted core),
+       43 to 90 ms at tt and ff (schematic, before G_DC's partners). ``stab.pm_att_deg`` includes
+       stage 1 at both ends of vint's swing.
    * - 23
      - ``make wake CORNER=ff TEMP=0`` failed, because iverilog takes an exported TEMP as its temporary
        folder.

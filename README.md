@@ -41,7 +41,10 @@ Every figure below is from one run of `.ci/run` on a clean clone, which runs `si
 capacitances, in every bench; every other block is its schematic with estimated wire loads. The
 corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C); the noise row also runs at 0 and
 70 C at every corner, and the mismatch rows take 20 fixed-seed samples. The limits are the
-specification's. RUN_VERDICT
+specification's. The channel's verdict is SIGNOFF OPEN: every item that fails belongs to a part not
+built yet and stands in `signoff/pending`. The core's verdict is SIGNOFF PASS. Both planted faults are
+caught: a servo with three attenuator stages fails the servo loop row, and a T_spil drain wired to x
+fails LVS. The run took 1,852 s on 8 cores, a little over the 30 minutes that CI aims at.
 
 | row | limit | result (worst) | where | range over the runs |
 |---|---|---|---|---|
@@ -76,7 +79,7 @@ Rows of the project's own:
 | vref when ready rises | 0.55 to 0.9 V | 0.616 V | ss | 0.616 to 0.821 V |
 | output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.094 to 0.506 ms |
 | ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | |
-| G_DC of the extracted core alone | 7 to 11 nS | 8.88 nS | ss | 8.88 to 10.57 nS |
+| G_DC of the extracted core alone | 7 to 11 nS | 10.57 nS | ff | 8.88 to 10.57 nS |
 
 The leakage read spreads by 9% over mismatch, more than the 3 to 6% that the plan expected, because
 the offsets of OP_int and OP_att move T_spil's V_SG directly.
