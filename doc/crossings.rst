@@ -5,8 +5,10 @@ The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capaci
 (1.98 V, 70 C, resistors and capacitors low). The specification's ranges also allow the crossings
 below, which no sign-off corner reaches. Each block bench, and the channel's ac, noise and dcop
 benches, was run once at each of them by ``make crossings``, which calls ``signoff sim
-benches/crossings.toml BENCH --corner CROSSINGS --samples 0``. The channel benches simulate the
-extracted gdc_core and the schematic of every other block.
+benches/crossings.toml BENCH --corner CROSSINGS --samples 0``. The channel benches and the ota_att
+bench simulate the extracted gdc_core, with its nfet partners, and the schematic of every other block.
+The bias, por, ota_fc, ota_miller and attenuator benches were run before G_DC's partners were added;
+of these only the bias bench contains G_DC, and its figures do not depend on the pair.
 
 .. list-table::
    :header-rows: 1
