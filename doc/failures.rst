@@ -127,7 +127,8 @@ against 12 pA. At ff and 70 C the per-device summary put 9.5 pA on the pedestal 
 both carrying 1.74 nA, because the kit's nfet gives about 1.6 times 2qI in weak inversion and its pfet
 about 0.96 times. The pedestal need not cover 1 nA of leakage, because above the pedestal G_DC passes
 through zero and T_spil's drain-well junction drains the rest, at 1/50 of T_att's junctions as the
-units are identical. The pedestal sink is now W = 0.84 um, L = 10 um, 0.37 nA at ss and 0 C to
+units are identical. That junction proved too weak over mismatch at ss, and nfet partners now carry
+this current (see "G_DC lost its hold at +1 nA over mismatch at ss"). The pedestal sink is now W = 0.84 um, L = 10 um, 0.37 nA at ss and 0 C to
 0.70 nA at ff and 70 C (operating points of the noise deck at each corner). The noise bench reads
 7.18 pA at ss and 0 C to 9.47 pA at ff and 70 C over the three corners at both temperature ends
 (signoff sim, noise, schematic), and the dcop bench at ss reads -1.05 mV for both signs.

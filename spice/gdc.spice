@@ -8,5 +8,5 @@ xcore in x s mid vh avss gdc_core
 xcmid mid avss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  ; 2 pF, pole near 160 kHz on vh ripple
 
 * pedestal sink
-xped in vped avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; 0.5 nA, and above +0.5 nA of leakage t_spil's drain-well junction drains the rest
+xped in vped avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; 0.5 nA, small for its shot noise; above it the nfet partners in gdc_core drain the rest
 .ends
