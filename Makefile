@@ -73,9 +73,26 @@ build/layout/gdc_core.mag: layout/gdc_core.tcl layout/run.tcl
 drc lvs pex: build/layout/gdc_core.mag
 	tclsh layout/run.tcl $@
 
-model seq datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# the channel's verilog-a model, then its bench at each corner: block runs, fit and the long records
+model: build/model/flutia.osdi
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model/bench
+
+build/model/flutia.osdi: model/flutia.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the sequencer's testbench and reset test, then its stock OpenROAD flow
+seq: rtl
+	signoff sim $(CONFIG) seq --corner tt --out build/seq/bench
+	signoff sim $(CONFIG) flow --corner tt --out build/flow/sim
+
+# the datasheet reads the channel's whole sign-off run, and starts one if there is none
+DATASHEET_RUN := build/signoff/flutia
+
+datasheet: rtl layout
+	@test -f $(DATASHEET_RUN)/report.json || signoff run signoff/flutia.toml -j $(JOBS)
+	tclsh scripts/plot.tcl $(DATASHEET_RUN) doc
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -29,5 +29,8 @@ let edge = zt_mid - 3
 meas ac bw when vdb(out)=edge fall=1 from=10k > /dev/null
 let bw_khz = bw / 1000
 print bw_khz
+
+* datasheet plot data
+wrdata ac_zt.dat mag(v(out))
 .endc
 .end

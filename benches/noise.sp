@@ -27,5 +27,8 @@ noise v(out) isense dec 40 100 100k
 setplot noise2
 let in_rms_pa = inoise_total * 1e12
 print in_rms_pa
+
+* datasheet plot data
+wrdata noise_in.dat noise1.inoise_spectrum
 .endc
 .end

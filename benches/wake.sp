@@ -49,5 +49,8 @@ else
   let settle_ms = (last_out - release) * 1000
 end
 print settle_ms vint_peak_mv
+
+* datasheet plot data
+wrdata wake_out.dat v(out) v(ready)
 .endc
 .end

@@ -1,0 +1,32 @@
+transimpedance of the whole channel at 10 kHz, with the 1 pF source and 1 nA leakage
+
+.include $ROOT/spice/servo.spice
+.include $ROOT/spice/gdc.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/flutia.spice
+.include $ROOT/benches/op_aid.inc
+
+xdut in out dcout pd rst fast avdd 0 dvdd 0 flutia_analog
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vpd pd0 0 0
+rpd pd0 pd 1k
+vrst rst0 0 0
+rrst rst0 rst 1k
+vfast fast0 0 0
+rfast fast0 fast 1k
+
+csense in 0 1p
+isense 0 in dc 1n ac 1
+cload out 0 5p
+cdc dcout 0 1p
+
+.control
+op
+let vref_v = v(xdut.vref)
+print vref_v
+ac lin 1 10k 10k
+let zt_transistor_mohm = mag(v(out)) / 1e6
+print zt_transistor_mohm
+.endc
+.end

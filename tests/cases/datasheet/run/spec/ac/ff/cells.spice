@@ -1,0 +1,7 @@
+* The cells of bench ac/ff
+* gdc_core, extracted by Magic
+.subckt gdc_core in x s mid vh avss
+.ends
+* bias
+.subckt bias avdd avss
+.ends

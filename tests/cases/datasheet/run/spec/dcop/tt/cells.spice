@@ -1,0 +1,4 @@
+* The cells of bench dcop
+* bias
+.subckt bias avdd avss
+.ends

@@ -1,0 +1,2 @@
+.subckt flutia_seq clk pd rst fast ready dvdd dvss
+.ends

@@ -1,0 +1,2 @@
+.subckt flutia_seq clk por_n pd rst fast ready dvdd dvss
+.ends
