@@ -250,3 +250,31 @@ leakage in 0.5 nA steps instead of 0.1 nA, which read the same offsets at ss. Th
 were tried in the dcop bench and taken out again: in one of the 20 mismatch samples at ss, gmin and
 source stepping then failed, and ngspice's transient fallback found a state with vint 1.09 V off vref
 (``.ci/run``, dcop, ss, sample 19), where the run before had read an ordinary offset.
+
+Model's output limit was soft
+-----------------------------
+
+The first limit on vint in the model was a softplus clamp of 0.1 mS with a 2 mV knee, so at 1 nA it
+held vint 11 mV inside its limit, and vint crept along the knee as the servo moved. In the step worked
+out by hand (tests/model.test), vint then left its rail late and the case failed. The clamp is now
+1 mS with a 0.1 mV knee, which holds vint within 0.5 mV of the limit, and the case leaves the rail
+at 150.5 ms as the equations give.
+
+Model's acquisition node had no dc level
+----------------------------------------
+
+With fast mode off, the model's acquisition capacitor hung on an open switch only, so its node had no
+dc path. At ff the operating point failed, ngspice fell back to a transient one without an error,
+and the model bench read a transimpedance of 0.0027 MOhm and a -1 nA recovery of 377 ms (signoff sim,
+model, ff). The open switch now leaks 1 fS, and the model bench fails any of its decks whose operating
+point falls back to a transient one.
+
+Servo block run read C1 seven times too large
+---------------------------------------------
+
+The model bench first drove vint from a source returned to vref. The drive's current then flowed into
+the bias cell's vref node, vref moved with vint, and OP_h followed it, so C1 / C2 read 0.0395 instead
+of 0.0062 (model bench, servo deck, tt). vint now follows a buffered copy of vref, and the H(s) fit
+reads C1 = 53 fF and Ra = 70.5 GOhm at tt, against 51 fF and 70 GOhm drawn. In fast mode the same
+deck's dc aid of 10 GOhm across C2 let OP_h's offset take vh to avss through the fast path's gain,
+so the aid is 1 MOhm for the fast-mode run.
