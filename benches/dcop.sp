@@ -24,6 +24,9 @@ cload out 0 5p
 cdc dcout 0 1p
 
 
+
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 * from zero out to 1 nA of either sign in steps, each point starting from the one before; the
 * operating-point aid carries 10 pA a mV of vint - in, so a servo that has lost its hold (g_dc's x or

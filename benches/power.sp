@@ -21,6 +21,9 @@ cload out 0 5p
 cdc dcout 0 1p
 cready ready 0 50f
 
+
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 save vavdd#branch vdvdd#branch v(avdd) v(dvdd)
 tran 0.5u 700u 0 1u

@@ -93,6 +93,8 @@ laid aid vint 1e13
 * on to gmin stepping, which finds the same operating point in half the time
 .option itl1=30
 
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 * return ratio from voltage injection (tv) and current injection (ti)
 define loopgain(tv, ti) (tv * ti - 1) / (tv + ti + 2)

@@ -21,6 +21,9 @@ cload out 0 5p
 cdc dcout 0 1p
 cready ready 0 50f
 
+
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 save v(out) v(ready) v(xdut.xanalog.xchannel.vint) v(xdut.xanalog.vref)
 tran 0.2u 3m 0 0.5u

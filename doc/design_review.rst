@@ -39,7 +39,8 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
        crossover and zero.
      - fails
      - f_z = 45 Hz and f_c = 90 Hz.
-     - ``model.recover_ms`` at ss (not built yet, listed as pending).
+     - ``model.recover_ms`` at every corner; the planted fault ``servo_stage3_ratio`` (Ra ten times
+       larger) must fail it.
    * - 4
      - pfet_01v8 needs about 1.07 V of V_SG at ss and 0 C, so a pair at vref has no tail headroom.
      - cannot work
@@ -50,7 +51,7 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - fails
      - R0 of 3.5 MOhm, lvt units in the first stage, ota_att output from 0.1 V to avdd - 0.1 V.
        R0 is now 7 MOhm (finding 13).
-     - ``model.recover_ms`` at ss for both signs (not built yet). See finding 14.
+     - ``model.recover_ms`` at every corner, the worse of both signs. See finding 14.
    * - 6
      - ngspice's default gmin across a switch junction on OP_h's summing node puts 0.7 pA into 70 GOhm.
      - fails
@@ -103,9 +104,9 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - The first stage's drain-well junctions carry only about 0.3 nA a unit with S held at 0.1 V at ss
        and 0 C, so current into x1 saturates the stage long before R0's limit.
      - risks recover
-     - The model must take the chain's limit for each sign from a transistor sweep; larger junctions
-       if recovery misses.
-     - ``model.recover_ms`` at ss (not built yet).
+     - Stage 1 has diode-connected nfet_01v8_lvt partners for the current into x1. The model takes
+       the chain's current at each of vint's limits from a transistor sweep of the servo at the corner.
+     - ``model.recover_ms`` at every corner, the worse of both signs.
    * - 15
      - vref is held through about 8 TOhm, so any dc path from it moves it by volts; a switch clamp on
        vref gave 0.3 V.

@@ -427,6 +427,14 @@ proc source_text {bench netlist extracted} {
     if {$bench eq "model"} {
         return model
     }
+
+    # the sequencer's benches simulate its RTL and read back its routed, extracted layout
+    if {$bench eq "seq"} {
+        return "schematic (RTL in Icarus)"
+    }
+    if {$bench eq "flow"} {
+        return "extracted (routed sequencer)"
+    }
     if {$netlist eq "layout" || $netlist eq "configured" && [llength $extracted]} {
         return "extracted layout"
     }

@@ -200,6 +200,10 @@ test datasheet-4.1 {places, limits, statuses and sources} -body {
         [source_text ac layout {}] [source_text ac configured gdc_core]
 } -result {{ff, 70 C} {tt, sample 11} {tt, sigma/mean of 20 samples} {-50 to 50 mV} {at least 200 kHz} {at most 0.02} {missed (stretch)} {not measured} model {schematic, gdc_core extracted} schematic {extracted layout} {extracted layout}}
 
+test datasheet-4.7 {the sequencer's benches are named as RTL and routed layout} -body {
+    list [source_text seq schematic {}] [source_text flow schematic {}]
+} -result {{schematic (RTL in Icarus)} {extracted (routed sequencer)}}
+
 test datasheet-4.6 {a configured netlist with no extracted cell fails} -body {
     source_text ac configured {}
 } -returnCodes error -match glob -result {*not an extracted layout}

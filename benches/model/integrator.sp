@@ -44,6 +44,9 @@ laidh aidh vh 1e13
 .nodeset v(vh)=0.7 v(sum)=0.7 v(x)=0.7 v(xgdc.s)=1.42 v(x1)=0.7 v(x2)=0.7 v(x3)=0.7 v(x4)=0.7
 .nodeset v(xservo.xstage1.s)=0.7 v(xservo.xstage2.s)=0.7 v(xservo.xstage3.s)=0.7 v(xservo.xstage4.s)=0.7
 
+
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 * ci from vint per ampere into in, and the differentiator from out against vint
 ac lin 1 10k 10k

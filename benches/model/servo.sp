@@ -34,9 +34,12 @@ laidh aidh vh 1e13
 .nodeset v(x1)=0.7 v(x2)=0.7 v(x3)=0.7 v(x4)=0.7
 .nodeset v(xservo.xstage1.s)=0.7 v(xservo.xstage2.s)=0.7 v(xservo.xstage3.s)=0.7 v(xservo.xstage4.s)=0.7
 
+
+* klu takes about a third off each run; only .noise must keep the default solver
+.option klu
 .control
 * chain current against vint - vref, past both of op_int's limits
-dc vvint -1.0 1.4 25m
+dc vvint -1.0 1.4 50m
 let ichain = (v(sum) - v(vh)) / @raidh[resistance]
 let vin = v(vint) - v(vref)
 wrdata servo_chain.dat vin ichain

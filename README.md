@@ -37,102 +37,138 @@ directions after a step.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone, which runs `signoff run` on
-`signoff/flutia.toml` and `signoff/gdc_core.toml`. gdc_core is its drawn layout, extracted with its
-capacitances, in every bench; every other block is its schematic with estimated wire loads. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C); the noise row also runs at 0 and
-70 C at every corner, and the mismatch rows take 20 fixed-seed samples. The limits are the
-specification's. The channel's verdict is SIGNOFF OPEN: every item that fails belongs to a part not
-built yet and stands in `signoff/pending`. The core's verdict is SIGNOFF PASS. Both planted faults are
-caught: a servo with three attenuator stages fails the servo loop row, and a T_spil drain wired to x
-fails LVS. The run took 1,852 s on 8 cores, a little over the 30 minutes that CI aims at.
+`signoff/flutia.toml` and `signoff/gdc_core.toml` and then `make datasheet`. The source column says
+where each figure comes from. In "extracted", gdc_core is its drawn layout, extracted with its
+capacitances, and every other block is its schematic with estimated wire loads. "Model" rows are judged
+on the Verilog-A model, whose parameters the same bench takes from transistor runs at the corner. The
+sequencer's rows come from its RTL in Icarus and from its routed and extracted layout. The corners are
+tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C); the noise row also runs at 0 and 70 C at
+every corner, and the mismatch rows take 20 fixed-seed samples. The limits are the specification's.
+Both verdicts are SIGNOFF PASS, and the four planted faults are caught: a servo with three attenuator
+stages fails the servo loop row, a stage ratio of 100 in place of 10 fails the model's recovery row, a
+sequencer reset taken from the synchroniser's first flop fails its testbench, and a T_spil drain wired
+to x fails LVS. CI_TIME
 
-| row | limit | result (worst) | where | range over the runs |
-|---|---|---|---|---|
-| bandwidth, 1 pF source | at least 200 kHz | 308.3 kHz | ss | 308.3 to 450.9 kHz |
-| input-referred noise, 100 Hz to 100 kHz | at most 12 pA | 9.58 pA | ff, 70 C | 7.21 to 9.58 pA |
-| integrator offset, 1 nA of either sign | within 50 mV | 1.99 mV | ff | -1.22 to 1.99 mV |
-| the same over 20 mismatch samples | within 50 mV | -5.73 mV | tt, sample 11 | -5.73 to 2.83 mV |
-| wake-up settling, 1 nA | at most 1 ms | 0.496 ms | ff | 0.081 to 0.496 ms |
-| 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.5 pA | ss | 19.2 to 23.5 pA |
-| active power | at most 1.8 mW | 1.00 mW | tt | |
-| power-down current at 70 C | at most 1 uA | 0.124 uA | ff | 0.017 to 0.124 uA |
-| transimpedance at 10 kHz after wake-up | 90 to 110 MOhm | 100.3 MOhm | tt | |
-| transimpedance at 10 kHz over corners | 75 to 125 MOhm | 92.9 MOhm | ff | 92.9 to 106.4 MOhm |
-| integrator loop margin, both modes | at least 45 deg | 69.6 deg | ss | 69.6 to 89.9 deg |
-| differentiator loop margin | at least 45 deg | 62.8 deg | ss | 62.8 to 64.0 deg |
-| attenuator op-amp loops, every stage at zero current and at vint's rails | at least 45 deg | 57.6 deg | ff | 57.6 to 57.8 deg |
-| H(s) op-amp, both modes | at least 45 deg | 64.6 deg | ss | 64.6 to 68.8 deg |
-| DC servo loop, both modes | at least 45 deg | 54.2 deg | tt | 54.2 to 54.5 deg |
-| bias start-up | at most 100 us | 0.77 us | ss | 0.29 to 0.77 us |
-| recovery on the model, model agreement | | not built yet | | |
-| sequencer bench and flow | | not built yet | | |
-| bandwidth, stretch | at least 1 MHz | 308.3 kHz, unmet | ss | |
-| leakage read mismatch, stretch | sigma/mean at most 0.02 | 0.092, unmet | tt, 20 samples | |
+| row | limit | result (worst) | where | range over the runs | source |
+|---|---|---|---|---|---|
+| bandwidth, 1 pF source | at least 200 kHz | 308.3 kHz | ss | 308.3 to 450.9 kHz | extracted |
+| input-referred noise, 100 Hz to 100 kHz | at most 12 pA | 9.58 pA | ff, 70 C | 7.21 to 9.58 pA | extracted |
+| integrator offset, 1 nA of either sign | within 50 mV | 1.99 mV | ff | -1.22 to 1.99 mV | extracted |
+| the same over 20 mismatch samples | within 50 mV | -5.73 mV | tt, sample 11 | -5.73 to 2.83 mV | extracted |
+| recovery from a 1 nA step of either sign | at most 300 ms | 133.1 ms | ss, +1 nA | 57.9 to 133.1 ms | model |
+| wake-up settling, 1 nA | at most 1 ms | 0.496 ms | ff | 0.081 to 0.496 ms | extracted |
+| 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.5 pA | ss | 19.2 to 23.5 pA | extracted |
+| active power | at most 1.8 mW | 1.00 mW | tt | | extracted |
+| power-down current at 70 C | at most 1 uA | 0.124 uA | ff | 0.017 to 0.124 uA | extracted |
+| transimpedance at 10 kHz after wake-up | 90 to 110 MOhm | 100.3 MOhm | tt | | extracted |
+| transimpedance at 10 kHz over corners | 75 to 125 MOhm | 92.9 MOhm | ff | 92.9 to 106.4 MOhm | extracted |
+| integrator loop margin, both modes | at least 45 deg | 69.6 deg | ss | 69.6 to 89.9 deg | extracted |
+| differentiator loop margin | at least 45 deg | 62.8 deg | ss | 62.8 to 64.0 deg | extracted |
+| attenuator op-amp loops, every stage at zero current and at vint's rails | at least 45 deg | 57.6 deg | ff | 57.6 to 57.8 deg | extracted |
+| H(s) op-amp, both modes | at least 45 deg | 64.6 deg | ss | 64.6 to 68.8 deg | extracted |
+| DC servo loop, both modes | at least 45 deg | 54.2 deg | tt | 54.2 to 54.5 deg | extracted |
+| bias start-up | at most 100 us | 0.77 us | ss | 0.29 to 0.77 us | schematic |
+| model against transistors, transimpedance at 10 kHz | at most 1 dB | 0.024 dB | ff | 0.008 to 0.024 dB | model against extracted |
+| sequencer testbench and reset test, failures | 0 | 0 | | | schematic (RTL) |
+| routed sequencer: DRC, antenna, unrouted nets | 0 | 0 | | | extracted (routed sequencer) |
+| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 18.8 ns | | | extracted (routed sequencer) |
+| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.219 ns | | | extracted (routed sequencer) |
+| bandwidth, stretch | at least 1 MHz | 308.3 kHz, unmet | ss | | extracted |
+| leakage read mismatch, stretch | sigma/mean at most 0.02 | 0.092, unmet | tt, 20 samples | | extracted |
 
 Rows of the project's own:
 
-| row | limit | result (worst) | where | range over the runs |
-|---|---|---|---|---|
-| integrator offset at 1 nA over 20 mismatch samples at ss | within 50 mV | -5.57 mV | ss, sample 11 | -5.57 to 3.08 mV |
-| vint's largest excursion after ready | at most 50 mV | 23.9 mV | ss | 3.1 to 23.9 mV |
-| ready after 100 us supply ramps in either order, pd low | 400 to 600 us | 545 us | ss, dvdd first | 465 to 545 us |
-| vref when ready rises | 0.55 to 0.9 V | 0.616 V | ss | 0.616 to 0.821 V |
-| output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.094 to 0.506 ms |
-| ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | |
-| G_DC of the extracted core alone | 7 to 11 nS | 10.57 nS | ff | 8.88 to 10.57 nS |
+| row | limit | result (worst) | where | range over the runs | source |
+|---|---|---|---|---|---|
+| integrator offset at 1 nA over 20 mismatch samples at ss | within 50 mV | -5.57 mV | ss, sample 11 | -5.57 to 3.08 mV | extracted |
+| vint's largest excursion after ready | at most 50 mV | 23.9 mV | ss | 3.1 to 23.9 mV | extracted |
+| ready after 100 us supply ramps in either order, pd low | 400 to 600 us | 545 us | ss, dvdd first | 465 to 545 us | extracted |
+| vref when ready rises | 0.55 to 0.9 V | 0.616 V | ss | 0.616 to 0.821 V | extracted |
+| output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.094 to 0.506 ms | extracted |
+| ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | | extracted |
+| G_DC of the extracted core alone | 7 to 11 nS | 10.57 nS | ff | 8.88 to 10.57 nS | extracted |
 
 The leakage read spreads by 9% over mismatch, more than the 3 to 6% that the plan expected, because
-the offsets of OP_int and OP_att move T_spil's V_SG directly.
+the offsets of OP_int and OP_att move T_spil's V_SG directly. The two stretch rows gate nothing and no
+design change was made for them. The datasheet, `doc/datasheet.rst`, is written by `make datasheet`
+from the same run and carries the same figures with the input range against frequency and the
+overload recovery at each corner.
+
+In the dcop bench at tt, ngspice found the first operating point only through its transient fallback,
+which signoff notes. The offset that the bench reads there, -1.22 mV, is the one that the previous
+runs read, and the bench fails its figure whenever x or OP_h's summing node is more than 10 mV off
+vref.
 
 Runs kept outside CI are recorded in `doc/crossings.rst` (each block and the channel's ac, noise and
 dcop benches at the crossings of the ranges) and in `doc/failures.rst`. On transistors, the channel
 recovers from a 1 nA step within 50 mV in 88 and 134 ms at ss for -1 and +1 nA (signoff sim, step
-bench, ss, extracted core), and in 43 to 90 ms at tt and ff (the same bench on the schematic, before
-G_DC's nfet partners were added). The recover row itself is judged on the model, which is not built
-yet.
+bench, ss, extracted core); the model reads 87.8 and 133.1 ms there. The step bench read 43 to 90 ms
+at tt and ff on the schematic, before G_DC's nfet partners were added, and was not rerun there since.
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`,
+Rows that are not met, and cases not covered, are listed with their reasons in `signoff/pending`,
 which CI prints.
 
-## Ports
+## Model
 
-| port | dir | function |
+`model/flutia.va` is the channel written as its equations, for records too long for transistor runs.
+The input is held at vref, where the sensor's current i_in and G_DC's current i_G meet. G_DC with its
+pedestal puts i_G = g1 (vh - vh0) + g2 (vh - vh0)^2 into the input, where vh0 is the level at which it
+rests with no leakage.
+
+| block | equation |
+|---|---|
+| integrator | Ci dvint/dt = -(i_in + i_G), vint held between vref + vint_low and vref + vint_high; Cacq across Ci in fast mode, Ci shorted while rst is high |
+| differentiator | out - vref = -Rd Cd dvint/dt, with the pole of Rd Cf |
+| attenuator chain | i_c = I_lim tanh((vint - vref) / (Ra I_lim)) into OP_h's summing node, with I_lim for each sign |
+| H(s) | C2 d(vref - vh)/dt = C1 dvint/dt + i_c; fast mode adds (vint - vref) / Rf at the summing node and Rs in series with C2 |
+
+The model bench (`make model`, `scripts/model.tcl`) takes every parameter from transistor runs of the
+product's cells at the bench's own corner. G_DC comes from a DC sweep of vh on the gdc cell. H(s), C2,
+Ra with its sign and the fast-mode resistors come from AC runs of the servo cell, and the chain's
+current at each of vint's limits from a DC sweep of the same cell. Ci, Cacq, Rd Cd and its pole come
+from AC runs of the integrator and differentiator with their loads, and vint's limits from a 1 nA step
+of each sign. The bench then runs a 1 nA step of each sign on the model for 1 s, or 5 s if either has
+not come back, and compares the model's transimpedance at 10 kHz with that of the whole channel on
+transistors.
+
+MODEL_TABLE
+
+The model holds the input at vref while vint sits at a limit, where on transistors the input node
+moves. At ss its recovery times agree with the step bench on transistors, which reads 134 and 88 ms
+(see Results).
+
+## Sequencer
+
+`rtl/flutia_seq.sv` counts 100 kHz clock edges after its reset is released and drives the channel's
+switches through the kit's inverters on dvdd. In ngspice it runs on Icarus through d_cosim
+(`spice/flutia_seq.spice`).
+
+| signal | dir | function |
 |---|---|---|
-| `in` | in | sensor current, held at vref |
-| `out` | out | vref + Zt i_in, load 5 pF |
-| `dcout` | out | H(s) output for the leakage read, load up to 1 pF, no DC load |
-| `pd` | in | power-down, high is off, dvdd levels |
-| `clk` | in | 100 kHz sequencer clock |
-| `ready` | out | high once the wake-up sequence is done |
-| `avdd`, `avss` | supply | analog, 1.62 to 1.98 V |
-| `dvdd`, `dvss` | supply | sequencer and switch drivers |
+| `clk` | in | 100 kHz clock |
+| `pd` | in | power-down, asserts the reset at once |
+| `por_n` | in | power-on reset, low asserts the reset at once |
+| `rst` | out | shorts Ci, high until edge 20 |
+| `fast` | out | Cacq across Ci and H(s) in fast mode, high until edge 50 |
+| `ready` | out | high from edge 50 |
 
-## Wake-up
+The reset is released through two flops, so edges are counted from the first rising clock edge after
+`pd` and `por_n` are both released. `rtl/tb/flutia_seq_tb.sv` checks the outputs at every clock edge and
+after every input change against an edge count and a model of the channel's wake-up (hold, acquire,
+released). It covers the normal sequence, `pd` asserted in every phase and on either side of the edges
+where phases change, pulses shorter than a clock period, and `por_n` at power-up and in the middle of a
+sequence. `rtl/tb/flutia_seq_reset_tb.sv` starts with every register unknown and fails on any unknown
+output once a reset has been asserted, with the clock stopped and running. Both run in the `seq`
+bench, which also checks that the SPICE cell's ports are the module's, in order, because d_cosim
+connects them by position.
 
-`pd` high turns the bias off and holds the sequencer in reset, with the integrator shorted and the servo
-in fast mode. After `pd` falls the sequencer counts clock cycles: the bias and op-amps settle for 20
-cycles, the integrator then learns the leakage for 30 cycles with a 2 pF capacitor across Ci and the
-servo in fast mode, and at cycle 50 the capacitor is disconnected, the servo returns to normal mode and
-`ready` rises.
-
-A power-on reset watches avdd and dvdd and acts as `pd` until both are valid, so the supplies may come
-up in either order with `pd` held low. The sequencer's reset is asserted at once by `pd` or the power-on
-reset and released through two flops on the clock. Its rising thresholds lie from 1.05 to 1.39 V on
-avdd and from 1.20 to 1.44 V on dvdd at tt, ss and ff (por block bench, signoff sim). It does not
-detect a slow fall of avdd at ss and 70 C, which the specification does not ask for; the case stands
-in the pending list.
-
-## Drawn core
-
-G_DC's core, gdc_core, is drawn by `layout/gdc_core.tcl` in Magic: 102 pfet_01v8 units (W = 10 um,
-L = 2 um) in one n-well on S, T_spil's two units at the centre among T_att's 100, a ring of 78 dummies,
-the 102 nfet_01v8_lvt partners in an array of the same arrangement beside the well, and R_att as 20
-straight res_high_po segments with a dummy at each end, split at its midpoint. The cell is
-107.8 x 116.0 um. Magic finds no DRC error, Netgen matches it to `spice/gdc_core.spice`, and its
-capacitance-only extraction is what every channel bench simulates; the wiring adds 15.5 fF on `in`
-and 320 fF on x (`make pex`).
-
-![gdc_core layout](doc/gdc_core_layout.png)
+The `flow` bench runs the OpenROAD flow scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`)
+on a 60 x 60 um die, and reads the routed block back at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners, one at a time, with a 5% derate. `pd` and `por_n` are asynchronous, so
+they carry a 20 ns bound and no hold check; the worst setup slack is set by that bound, and the clock's
+own paths have about 10 us of slack. The 5 ns edges that the testbenches give `clk`, `pd` and `por_n`
+are slower than the 1.5 ns that the first cells allow, which the flow's rows do not count; the case
+stands in the pending list.
 
 ## Use
 
@@ -140,7 +176,9 @@ The project needs these tools on the path: ngspice 45 with the Icarus co-simulat
 Icarus Verilog, tclsh with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-The layout steps also need Magic and Netgen, and the sign-off's DRC uses KLayout.
+The layout steps also need Magic and Netgen, and the sign-off's DRC uses KLayout. The model needs
+OpenVAF. The sequencer's flow needs Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`.
+The datasheet's plots are drawn as SVG and converted by ImageMagick (`magick`) with the DejaVu Sans font.
 
 | command | what it does |
 |---|---|
@@ -149,12 +187,14 @@ The layout steps also need Magic and Netgen, and the sign-off's DRC uses KLayout
 | `make block BLOCK=ota_fc CORNER=ss` | a block's own bench through `signoff sim` (bias, por, ota_fc, ota_miller, ota_att, attenuator) |
 | `make crossings` | each block bench and the ac, noise and dcop benches at the crossings of the ranges that the sign-off corners leave out |
 | `make layout drc lvs pex` | draws gdc_core in Magic, checks DRC in Magic, LVS in Netgen, and extracts its capacitances |
+| `make model` | compiles the Verilog-A model and runs its bench at tt, ss and ff |
+| `make seq` | the sequencer's testbench and reset test in Icarus, then its OpenROAD flow on sky130hd |
+| `make datasheet` | plots and `doc/datasheet.rst` from the channel's sign-off run, which it starts if there is none |
 | `make test` | the Tcl scripts' tests |
 | `make check` | builds the sequencer and the layout, runs the tests and `signoff run` on each configuration |
 
-`make check` is what CI runs, through `.ci/run`, which also prints the pending list and its own run
-time. `make model`, `make seq` and `make datasheet` belong to parts that are not built yet, and fail
-with a message.
+`make check` is what CI runs, through `.ci/run`, which then runs `make datasheet` on the same run and
+prints the pending list and its own run time.
 
 ## Layout of the repository
 
@@ -162,9 +202,11 @@ with a message.
 |---|---|
 | `spice/` | one subcircuit a file; `gdc_core.spice` is written by `scripts/gen_gdc_core.tcl` |
 | `layout/` | the Magic script that draws gdc_core, the DRC, LVS and extraction driver, and the plot script |
-| `rtl/` | the sequencer in SystemVerilog |
-| `benches/` | sign-off benches, block benches under `benches/blocks/`, the crossings' corners |
+| `rtl/` | the sequencer in SystemVerilog, its testbench and reset test under `rtl/tb/` |
+| `model/` | the channel's Verilog-A model |
+| `flow/` | the sequencer's configuration and constraints for the OpenROAD flow scripts |
+| `benches/` | sign-off benches, block benches under `benches/blocks/`, the model bench's decks under `benches/model/`, the crossings' corners |
 | `signoff/` | the channel's and the core's configurations, the locked limits' copy and the pending list |
-| `scripts/` | Tcl: the array generator |
-| `tests/` | tcltest cases and planted faults under `tests/faults/` |
-| `doc/` | the design review, the design failures, the crossings' runs and the layout plot |
+| `scripts/` | Tcl: the array generator, the model, seq and flow benches, the datasheet and its plots |
+| `tests/` | tcltest cases, their inputs under `tests/cases/`, planted faults under `tests/faults/` |
+| `doc/` | the datasheet and its plots, the design review, the design failures, the crossings' runs and the layout plot |
