@@ -278,3 +278,16 @@ of 0.0062 (model bench, servo deck, tt). vint now follows a buffered copy of vre
 reads C1 = 53 fF and Ra = 70.5 GOhm at tt, against 51 fF and 70 GOhm drawn. In fast mode the same
 deck's dc aid of 10 GOhm across C2 let OP_h's offset take vh to avss through the fast path's gain,
 so the aid is 1 MOhm for the fast-mode run.
+
+CI over its 30 minutes with the model and the sequencer
+--------------------------------------------------------
+
+With the model, seq and flow benches and two more planted faults, the clean-clone run took 2,472 s
+(``.ci/run``). The spec stage alone took 1,967 s, with the stab bench at about 700 s a corner and the
+forty mismatch samples of dcop at the end. Every bench but noise now uses the KLU solver, whose
+figures agreed with the default solver's at ss to the digits printed (ac, dcop, power, powerup, psrr,
+tran, wake and model benches, signoff sim, ss), and the cold-mismatch row, forty short runs, comes last
+in the configuration, so that its samples fill the cores at the end. The next clean-clone run took
+1,799 s. The model bench's vh sweep was then coarsened to 50 mV and its integrator steps cut from 1 to
+0.4 ms, which reads vint's lower limit 6 to 8 mV nearer vref and the ss recovery at 134.7 ms instead of
+133.1 ms (model bench, tt, ss, ff).

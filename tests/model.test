@@ -39,6 +39,22 @@ test model-1.6 {a short wrdata line fails} -body {
     model::read_columns $cases/columns_garbled.dat 2
 } -returnCodes error -match glob -result {*garbled line*}
 
+test model-1.7 {the bench sets every parameter of the model} -body {
+    set handle [open $root/model/flutia.va]
+    set names [regexp -all -inline -line {^\s*parameter real (\w+)} [read $handle]]
+    close $handle
+    set handle [open $root/benches/model/record.sp]
+    set deck [read $handle]
+    close $handle
+    set missing {}
+    foreach {line name} $names {
+        if {![regexp "\\m${name}=" $deck]} {
+            lappend missing $name
+        }
+    }
+    list [expr {[llength $names] / 2}] $missing
+} -result {17 {}}
+
 # curves
 
 test model-2.1 {crossing of a rising line} -body {

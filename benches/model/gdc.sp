@@ -23,7 +23,7 @@ rvh vhsrc vh 1k
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control
-dc vvh 0.2 1.4 25m
+dc vvh 0.2 1.4 50m
 wrdata gdc_sweep.dat i(vin) v(vref)
 .endc
 .end

@@ -68,12 +68,12 @@ print zfast_re zfast_im
 
 * op_int's output limits under a 1 nA step of each sign, with the loads of the channel
 reset
-tran 2u 1m
+tran 2u 0.4m
 let vint_low = v(vint)[length(v(vint)) - 1] - v(vref)[length(v(vref)) - 1]
 print vint_low
 alterparam sign = -1
 reset
-tran 2u 1m
+tran 2u 0.4m
 let vint_high = v(vint)[length(v(vint)) - 1] - v(vref)[length(v(vref)) - 1]
 print vint_high
 .endc
