@@ -284,10 +284,10 @@ CI over its 30 minutes with the model and the sequencer
 
 With the model, seq and flow benches and two more planted faults, the clean-clone run took 2,472 s
 (``.ci/run``). The spec stage alone took 1,967 s, with the stab bench at about 700 s a corner and the
-forty mismatch samples of dcop at the end. Every bench but noise now uses the KLU solver, whose
-figures agreed with the default solver's at ss to the digits printed (ac, dcop, power, powerup, psrr,
-tran, wake and model benches, signoff sim, ss), and the cold-mismatch row, forty short runs, comes last
-in the configuration, so that its samples fill the cores at the end. The next clean-clone run took
+forty mismatch samples of dcop at the end. Every bench but noise now uses the KLU solver. Over
+all 168 figures of two clean-clone runs, one with each solver, the largest change is 0.34%, on an
+offset of 0.066 mV, and the servo margin at tt moved from 54.21 to 54.16 degrees. The cold-mismatch row,
+forty short runs, now comes last in the configuration, so that its samples fill the cores at the end. The next clean-clone run took
 1,799 s. The model bench's vh sweep was then coarsened to 50 mV and its integrator steps cut from 1 to
 0.4 ms, which reads vint's lower limit 6 to 8 mV nearer vref and the ss recovery at 134.7 ms instead of
 133.1 ms (model bench, tt, ss, ff).

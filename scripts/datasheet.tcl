@@ -673,7 +673,8 @@ proc document {folder config pending_path output} {
         "Every figure is from $run, whose verdict was SIGNOFF $verdict. The worst figure is the one" \
         "nearest its limit. A figure marked model comes from the Verilog-A model, and one marked schematic" \
         "simulates each block from its schematic except the cells named as extracted, which are their" \
-        "drawn layouts with their extracted capacitances."] \n] ""
+        "drawn layouts with their extracted capacitances. This datasheet and its plots are written from" \
+        "that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl)."] \n] ""
     lappend text [list_table {row limit worst where source status} $result_rows {22 16 12 16 20 14}] ""
     lappend text [heading "Unmet rows" -] ""
     if {[llength $unmet_rows]} {
