@@ -149,8 +149,8 @@ The parameters that the bench found at each corner in the CI run:
 | recovery, +1 and -1 nA | 91.0, 76.5 ms | 134.7, 87.8 ms | 58.1, 48.4 ms | model |
 | Zt at 10 kHz, model and transistors | 100.15, 100.24 MOhm | 106.49, 106.35 MOhm | 92.63, 92.88 MOhm | model, whole channel |
 
-I_lim lies far above the 13 to 18 pA that Ra passes at vint's limits, so the chain stays within 0.3%
-of linear up to the rails now that stage 1 has its nfet partners. "None" means that the sweep showed no
+I_lim lies far above the 8 to 18 pA that Ra passes at vint's limits, so the chain stays within 1% of
+linear up to the rails now that stage 1 has its nfet partners. "None" means that the sweep showed no
 compression at all.
 
 The model holds the input at vref while vint sits at a limit, where on transistors the input node
