@@ -28,7 +28,6 @@ cload out 0 5p
 cdc dcout 0 1p
 cready ready 0 50f
 
-
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control

@@ -21,7 +21,6 @@ isense 0 in dc 1n ac 0
 cload out 0 5p
 cdc dcout 0 1p
 
-
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control

@@ -128,8 +128,8 @@ both carrying 1.74 nA, because the kit's nfet gives about 1.6 times 2qI in weak 
 about 0.96 times. The pedestal need not cover 1 nA of leakage, because above the pedestal G_DC passes
 through zero and T_spil's drain-well junction drains the rest, at 1/50 of T_att's junctions as the
 units are identical. That junction proved too weak over mismatch at ss, and nfet partners now carry
-this current (see "G_DC lost its hold at +1 nA over mismatch at ss"). The pedestal sink is now W = 0.84 um, L = 10 um, 0.37 nA at ss and 0 C to
-0.70 nA at ff and 70 C (operating points of the noise deck at each corner). The noise bench reads
+this current (see "G_DC lost its hold at +1 nA over mismatch at ss"). The pedestal sink is now
+W = 0.84 um, L = 10 um, 0.37 nA at ss and 0 C to 0.70 nA at ff and 70 C (operating points of the noise deck at each corner). The noise bench reads
 7.18 pA at ss and 0 C to 9.47 pA at ff and 70 C over the three corners at both temperature ends
 (signoff sim, noise, schematic), and the dcop bench at ss reads -1.05 mV for both signs.
 
@@ -258,7 +258,7 @@ The first limit on vint in the model was a softplus clamp of 0.1 mS with a 2 mV 
 held vint 11 mV inside its limit, and vint crept along the knee as the servo moved. In the step worked
 out by hand (tests/model.test), vint then left its rail late and the case failed. The clamp is now
 1 mS with a 0.1 mV knee, which holds vint within 0.5 mV of the limit, and the case leaves the rail
-at 150.5 ms as the equations give.
+within 2% of the 150.5 ms that the equations give (tests/model.test).
 
 Model's acquisition node had no dc level
 ----------------------------------------
@@ -284,10 +284,21 @@ CI over its 30 minutes with the model and the sequencer
 
 With the model, seq and flow benches and two more planted faults, the clean-clone run took 2,472 s
 (``.ci/run``). The spec stage alone took 1,967 s, with the stab bench at about 700 s a corner and the
-forty mismatch samples of dcop at the end. Every bench but noise now uses the KLU solver. Over
-all 168 figures of two clean-clone runs, one with each solver, the largest change is 0.34%, on an
-offset of 0.066 mV, and the servo margin at tt moved from 54.21 to 54.16 degrees. The cold-mismatch row,
-forty short runs, now comes last in the configuration, so that its samples fill the cores at the end. The next clean-clone run took
-1,799 s. The model bench's vh sweep was then coarsened to 50 mV and its integrator steps cut from 1 to
+forty mismatch samples of dcop at the end. Every bench but noise now uses the KLU solver. Over all 168
+figures of two clean-clone runs, one with each solver, the largest change is 0.34%, on an offset of
+0.066 mV, and the servo margin at tt moved from 54.21 to 54.16 degrees. The cold-mismatch row, forty
+short runs, now comes last in the configuration, so that its samples fill the cores at the end. The
+next clean-clone run took 1,799 s. The model bench's vh sweep was then coarsened to 50 mV and its integrator steps cut from 1 to
 0.4 ms, which reads vint's lower limit 6 to 8 mV nearer vref and the ss recovery at 134.7 ms instead of
 133.1 ms (model bench, tt, ss, ff).
+
+Model's records stepped too coarsely
+------------------------------------
+
+The model's 1 nA records first ran with a largest time step of 200 us. After the -1 nA step at tt,
+vint then overshot from its upper limit all the way to the lower one before it settled, and the
+recovery read 76.5 ms, or 72.8 ms when the fast-mode Rs moved by 0.5%, which the record does not even
+use (model bench, tt). With steps of 50 or 20 us the same parameters give 61.3 to 61.7 ms and an
+overshoot of 40 mV. The records now step at 20 us at most, and the bench reads 61.7, 88.4 and 43.0 ms
+for -1 nA at tt, ss and ff (model bench). The +1 nA figures, among them the worst one (134.7 ms at
+ss), moved by less than 0.1 ms.

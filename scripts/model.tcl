@@ -316,10 +316,12 @@ proc model::main {} {
     set vref [value_at $sweep [dict get $gdc vh0] 2]
 
     # servo chain and h(s)
+    run_deck chain [file join $root benches model chain.sp] {}
     set figures [run_deck servo [file join $root benches model servo.sp] {}]
-    lassign [need $figures {h30_re h30_im zc2_im hfast_re hfast_im} servo] h_re h_im zc2_im hfast_re hfast_im
-    set servo [servo_fit $h_re $h_im $zc2_im 30]
-    set fast [fast_fit $hfast_re $hfast_im 1e3 [dict get $servo c1] [dict get $servo c2] [dict get $servo ra]]
+    lassign [need $figures {h30_re h30_im h30_hz zc2_im hfast_re hfast_im hfast_hz} servo] \
+        h_re h_im h_hz zc2_im hfast_re hfast_im hfast_hz
+    set servo [servo_fit $h_re $h_im $zc2_im $h_hz]
+    set fast [fast_fit $hfast_re $hfast_im $hfast_hz [dict get $servo c1] [dict get $servo c2] [dict get $servo ra]]
     set chain {}
     foreach row [read_columns servo_chain.dat 2] {
         lappend chain [lrange $row 1 2]
@@ -327,8 +329,12 @@ proc model::main {} {
 
     # integrator, its limits and the differentiator
     set figures [run_deck integrator [file join $root benches model integrator.sp] [list vh_rest [dict get $gdc vh0]]]
-    lassign [need $figures {zin_im zfast_im hd_re hd_im vint_low vint_high} integrator] zin_im zfast_im hd_re hd_im vint_low vint_high
-    set integrator [integrator_fit $zin_im $zfast_im $hd_re $hd_im 10e3]
+    lassign [need $figures {zin_im zin_hz zfast_im zfast_hz hd_re hd_im vint_low vint_high} integrator] \
+        zin_im zin_hz zfast_im zfast_hz hd_re hd_im vint_low vint_high
+    if {$zin_hz != $zfast_hz} {
+        error "integrator: the fast-mode run is at [expr {$zfast_hz}] Hz, the normal one at [expr {$zin_hz}] Hz"
+    }
+    set integrator [integrator_fit $zin_im $zfast_im $hd_re $hd_im $zin_hz]
     set ra [dict get $servo ra]
     set ilim_pos [chain_limit [expr {$ra > 0 ? $vint_high : $vint_low}] \
         [value_at $chain [expr {$ra > 0 ? $vint_high : $vint_low}]] $ra]

@@ -19,7 +19,6 @@ rvh vhsrc vh 1k
 
 .nodeset v(xbias.pgate)=1.3 v(xbias.ngate)=0.52 v(vref)=0.7 v(x)=0.7 v(xgdc.s)=1.42
 
-
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control

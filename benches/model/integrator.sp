@@ -44,7 +44,6 @@ laidh aidh vh 1e13
 .nodeset v(vh)=0.7 v(sum)=0.7 v(x)=0.7 v(xgdc.s)=1.42 v(x1)=0.7 v(x2)=0.7 v(x3)=0.7 v(x4)=0.7
 .nodeset v(xservo.xstage1.s)=0.7 v(xservo.xstage2.s)=0.7 v(xservo.xstage3.s)=0.7 v(xservo.xstage4.s)=0.7
 
-
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control
@@ -55,7 +54,8 @@ let zin_im = imag(v(vint))
 let hd = v(out) / v(vint)
 let hd_re = real(hd)
 let hd_im = imag(hd)
-print zin_re zin_im hd_re hd_im
+let zin_hz = real(frequency)
+print zin_re zin_im hd_re hd_im zin_hz
 
 * acquisition capacitor switched across ci
 alter vfast dc = $&dvdd_v
@@ -64,7 +64,8 @@ alter raidh resistance = 1e6
 ac lin 1 10k 10k
 let zfast_re = real(v(vint))
 let zfast_im = imag(v(vint))
-print zfast_re zfast_im
+let zfast_hz = real(frequency)
+print zfast_re zfast_im zfast_hz
 
 * op_int's output limits under a 1 nA step of each sign, with the loads of the channel
 reset

@@ -22,12 +22,12 @@ ac lin 1 10k 10k
 let zt_model_mohm = mag(v(out)) / 1e6
 print zt_model_mohm
 
-tran 50u $&record_s 0 200u
+tran 10u $&record_s 0 20u
 let verr = v(vint) - v(vref)
 wrdata step_pos.dat verr
 alterparam sign = -1
 reset
-tran 50u $&record_s 0 200u
+tran 10u $&record_s 0 20u
 let verr = v(vint) - v(vref)
 wrdata step_neg.dat verr
 .endc

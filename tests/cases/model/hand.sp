@@ -16,7 +16,7 @@ pre_osdi flutia.osdi
 ac lin 1 10k 10k
 let zt_mohm = mag(v(out)) / 1e6
 print zt_mohm
-tran 50u 300m 0 100u
+tran 10u 300m 0 20u
 let verr = v(vint) - v(vref)
 wrdata step.dat verr
 .endc

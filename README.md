@@ -47,8 +47,7 @@ every corner, and the mismatch rows take 20 fixed-seed samples. The limits are t
 Both verdicts are SIGNOFF PASS, and the four planted faults are caught: a servo with three attenuator
 stages fails the servo loop row, a stage ratio of 100 in place of 10 fails the model's recovery row, a
 sequencer reset taken from the synchroniser's first flop fails its testbench, and a T_spil drain wired
-to x fails LVS. The run, on commit 6bf103f, took 1,449 s on 8 cores, within the 30 minutes that CI
-aims at.
+to x fails LVS. CI_TIME
 
 | row | limit | result (worst) | where | range over the runs | source |
 |---|---|---|---|---|---|
@@ -56,7 +55,7 @@ aims at.
 | input-referred noise, 100 Hz to 100 kHz | at most 12 pA | 9.58 pA | ff, 70 C | 7.21 to 9.58 pA | extracted |
 | integrator offset, 1 nA of either sign | within 50 mV | 1.99 mV | ff | -1.22 to 1.99 mV | extracted |
 | the same over 20 mismatch samples | within 50 mV | -5.73 mV | tt, sample 11 | -5.73 to 2.83 mV | extracted |
-| recovery from a 1 nA step of either sign | at most 300 ms | 134.7 ms | ss, +1 nA | 58.1 to 134.7 ms | model |
+| recovery from a 1 nA step of either sign | at most 300 ms | 134.7 ms | ss, +1 nA | 58.0 to 134.7 ms | model |
 | wake-up settling, 1 nA | at most 1 ms | 0.496 ms | ff | 0.081 to 0.496 ms | extracted |
 | 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.5 pA | ss | 19.2 to 23.5 pA | extracted |
 | active power | at most 1.8 mW | 1.00 mW | tt | | extracted |
@@ -103,7 +102,7 @@ vref.
 Runs kept outside CI are recorded in `doc/crossings.rst` (each block and the channel's ac, noise and
 dcop benches at the crossings of the ranges) and in `doc/failures.rst`. On transistors, the channel
 recovers from a 1 nA step within 50 mV in 88 and 134 ms at ss for -1 and +1 nA (signoff sim, step
-bench, ss, extracted core); the model reads 87.8 and 134.7 ms there. The step bench read 43 to 90 ms
+bench, ss, extracted core); the model reads 88.4 and 134.7 ms there. The step bench read 43 to 90 ms
 at tt and ff on the schematic, before G_DC's nfet partners were added, and was not rerun there since.
 
 Rows that are not met, and cases not covered, are listed with their reasons in `signoff/pending`,
@@ -141,12 +140,12 @@ The parameters that the bench found at each corner in the CI run:
 | vint's limits about vref | -0.701, +1.099 V | -0.618, +1.003 V | -0.822, +1.158 V | integrator, 0.35 ms after a 1 nA step |
 | Rd Cd / Ci | 100.2 MOhm | 106.5 MOhm | 92.6 MOhm | differentiator, out / vint at 10 kHz |
 | Rd Cf pole | 384 kHz | 310 kHz | 482 kHz | the same |
-| C1, C2 | 53.0 fF, 8.59 pF | 61.4 fF, 9.61 pF | 45.4 fF, 7.63 pF | servo, vh / vint and vh per ampere into the summing node at 30 Hz |
+| C1, C2 | 53.0 fF, 8.59 pF | 61.4 fF, 9.61 pF | 45.4 fF, 7.63 pF | servo loaded by G_DC's gate, vh / vint and vh per ampere into the summing node at 30 Hz |
 | Ra | 70.5 GOhm | 76.6 GOhm | 63.4 GOhm | servo, vh / vint at 30 Hz |
-| Rf, Rs | 0.62, 5.91 MOhm | 0.72, 6.40 MOhm | 0.56, 5.37 MOhm | servo in fast mode at 1 kHz |
+| Rf, Rs | 0.62, 5.95 MOhm | 0.72, 6.42 MOhm | 0.56, 5.41 MOhm | servo in fast mode at 1 kHz, loaded by G_DC's gate |
 | G_DC at rest | 9.75 nS | 9.03 nS | 10.67 nS | gdc, DC sweep of vh |
-| I_lim into and out of the summing node | none | 173, 72 pA | 176, 81 pA | servo, DC sweep of vint, read at vint's limits |
-| recovery, +1 and -1 nA | 91.0, 76.5 ms | 134.7, 87.8 ms | 58.1, 48.4 ms | model |
+| I_lim into and out of the summing node | none | 173, 72 pA | 176, 81 pA | servo, DC sweep of vint, read at vint's limits (no G_DC, whose gate draws no DC current) |
+| recovery, +1 and -1 nA | 90.9, 61.7 ms | 134.7, 88.4 ms | 58.0, 43.0 ms | model |
 | Zt at 10 kHz, model and transistors | 100.15, 100.24 MOhm | 106.49, 106.35 MOhm | 92.63, 92.88 MOhm | model, whole channel |
 
 I_lim lies far above the 8 to 18 pA that Ra passes at vint's limits, so the chain stays within 1% of
