@@ -82,7 +82,7 @@ Every row is judged at each corner below unless it names fewer. A row that also 
 Results
 -------
 
-Every figure is from ``signoff run signoff/flutia.toml`` on commit 6bf103f, dated 2026-12-21, whose verdict was SIGNOFF PASS. The worst figure is the one
+Every figure is from ``signoff run signoff/flutia.toml`` on commit 88d83b8, dated 2026-12-21, whose verdict was SIGNOFF PASS. The worst figure is the one
 nearest its limit. A figure marked model comes from the Verilog-A model, and one marked schematic
 simulates each block from its schematic except the cells named as extracted, which are their
 drawn layouts with their extracted capacitances. This datasheet and its plots are written from
@@ -356,17 +356,17 @@ with the integrator's output limits. The last column is the figure that the reco
      - -1 nA step (ms)
      - recovery (ms)
    * - tt
-     - 90.97
-     - 76.5
-     - 90.97
+     - 90.92
+     - 61.69
+     - 90.92
    * - ss
      - 134.7
-     - 87.81
+     - 88.38
      - 134.7
    * - ff
-     - 58.09
-     - 48.43
-     - 58.09
+     - 57.97
+     - 43
+     - 57.97
 
 Plots
 -----
