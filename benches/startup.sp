@@ -12,8 +12,8 @@ xbias avdd avss pd settle vbn vbp vref vped bias
 
 * unit loads
 vmid mid 0 0.9
-xloadn mid vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
-xloadp mid vbp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4
+xloadn mid vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4
+xloadp mid vbp avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4
 cref vref 0 2p
 
 * unit probes

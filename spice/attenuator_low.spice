@@ -5,7 +5,7 @@
 * the units are standard-vt, because the zero-current conductance of an lvt unit turns the offset
 * between two op-amps into an error current that reaches op_h's summing node undivided
 xop vref amp s vbn vbp avdd avss ota_att
-xatt xin xin s s sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6 m={ratio}  ; 11 pS at zero current, ff 70 C
+xatt xin xin s s sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6 m={ratio} mult={ratio}  ; 11 pS at zero current, ff 70 C
 xspil xout xout s s sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6
 
 cws s avss 10f  ; wire estimate

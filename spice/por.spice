@@ -17,8 +17,8 @@ xrr13 rr12 avss rr13 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xrr14 rr13 avss rr14 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xrr15 rr14 avss rr15 avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
 xrr16 rr15 avss rsrc avdd sky130_fd_pr__pfet_01v8 w=0.42 l=10
-xrp1 pg pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 ; lvt leaves headroom at low avdd, l=4 for matching
-xrp2 ng pg rsrc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=3 ; ratio 3 to 2 puts n UT ln 1.5 across the chain
+xrp1 pg pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2 ; lvt leaves headroom at low avdd, l=4 for matching
+xrp2 ng pg rsrc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=3 mult=3 ; ratio 3 to 2 puts n UT ln 1.5 across the chain
 xrn1 pg ng avss avss sky130_fd_pr__nfet_01v8 w=1 l=4 ; weak inversion at nA
 xrn2 ng ng avss avss sky130_fd_pr__nfet_01v8 w=1 l=4 ; equal to xrn1
 xrkick avdd ng sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a ramp lifts ng and starts the loop, whose gain at zero current is only 1.5
@@ -27,8 +27,8 @@ xrkick avdd ng sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a ramp lifts ng and s
 xam am pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; a quarter of the reference, the stack current
 xad an an am am sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ; hvt and w/l 0.1 lift the threshold, well on its source
 xan an an avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ; second threshold of the stack
-xas adet an avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 ; four times xan
-xau adet pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 ; twice xam, so avdd stays good while the stack carries half its current
+xas adet an avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ; four times xan
+xau adet pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2 ; twice xam, so avdd stays good while the stack carries half its current
 xah ah pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; once more xam until avdd is good, so rising needs three quarters
 xahs adet aok ah avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; small switch, standard vt for low leakage
 xacap avdd adet sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, adet follows a ramp, so it starts not good
@@ -39,12 +39,12 @@ xain aok adet avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * its currents are mirrored from the avdd reference. Without avdd it has no bias, which is harmless
 * because por_n also needs avdd good.
 xdr dg ng avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ; half the reference
-xdg dg dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 ; twice xdm, so the stack gets a quarter as on avdd
+xdg dg dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2 ; twice xdm, so the stack gets a quarter as on avdd
 xdm dm dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; sizes from here on as on avdd
 xdd dn dn dm dm sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4
 xdn dn dn dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=4
-xds ddet dn dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4
-xdu ddet dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2
+xds ddet dn dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4
+xdu ddet dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 m=2 mult=2
 xdh dh dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
 xdhs ddet dok dh dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 xdcap dvdd ddet sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF
