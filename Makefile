@@ -20,9 +20,23 @@ check_range = @awk -v vdd='$(VDD)' -v temp='$(TEMP)' -v corner='$(CORNER)' 'BEGI
 	if (temp != "" && (temp !~ /^-?[0-9.]+$$/ || temp < 0 || temp > 70)) { print "make: TEMP must lie from 0 to 70 C, not " temp > "/dev/stderr"; bad = 1 } \
 	exit bad }'
 
-.PHONY: all rtl gdc_core sim wake block crossings test check layout drc lvs pex model seq datasheet clean
+.PHONY: all setup rtl gdc_core sim wake block crossings test check layout drc lvs pex model seq datasheet clean
 
-all: rtl
+all: rtl layout build/model/flutia.osdi
+
+# debian packages that the datasheet uses; the eda tools and the kit come with the machine
+setup:
+	@missing=""; \
+	command -v tclsh >/dev/null || missing="$$missing tcl"; \
+	command -v git >/dev/null || missing="$$missing git"; \
+	command -v magick >/dev/null || missing="$$missing imagemagick"; \
+	[ -f /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf ] || missing="$$missing fonts-dejavu-core"; \
+	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing || exit 1; fi; \
+	for tool in ngspice iverilog vvp openvaf magic netgen klayout yosys openroad signoff; do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool is missing; it is no Debian package of this project and must come with the machine" >&2; exit 1; }; \
+	done; \
+	[ -f "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "setup: the sky130A kit is missing under $${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }; \
+	[ -f "$${FLOW_HOME:-}/Makefile" ] || { echo "setup: the OpenROAD flow scripts are missing under FLOW_HOME ($${FLOW_HOME:-unset})" >&2; exit 1; }
 
 rtl: build/rtl/flutia_seq.vvp
 
@@ -34,23 +48,23 @@ build/rtl/flutia_seq.vvp: rtl/flutia_seq.sv
 gdc_core:
 	tclsh scripts/gen_gdc_core.tcl
 
-sim: rtl
+sim: rtl layout
 	$(check_range)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(at)
 
-wake: rtl
+wake: rtl layout
 	$(check_range)
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(at)
 
 # block benches are [[bench]] entries that no row uses, so signoff run skips them
-block:
+block: rtl layout
 	$(check_range)
 	signoff sim $(CONFIG) block_$(BLOCK) --corner $(CORNER) $(at) --out build/blocks/$(BLOCK)
 
 # each block bench at the crossings of the ranges that the sign-off corners leave out
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_passives_high,tt_passives_low
 CROSSING_BENCHES ?= block_bias block_por block_ota_fc block_ota_miller block_ota_att block_attenuator ac noise dcop
-crossings: rtl
+crossings: rtl layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || status=1; \
 	done; exit $$status
@@ -74,7 +88,7 @@ drc lvs pex: build/layout/gdc_core.mag
 	tclsh layout/run.tcl $@
 
 # the channel's verilog-a model, then its bench at each corner: block runs, fit and the long records
-model: build/model/flutia.osdi
+model: rtl layout build/model/flutia.osdi
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j $(JOBS) --out build/model/bench
 
 build/model/flutia.osdi: model/flutia.va
@@ -82,7 +96,7 @@ build/model/flutia.osdi: model/flutia.va
 	openvaf $< -o $@
 
 # the sequencer's testbench and reset test, then its stock OpenROAD flow
-seq: rtl
+seq: rtl layout
 	signoff sim $(CONFIG) seq --corner tt --out build/seq/bench
 	signoff sim $(CONFIG) flow --corner tt --out build/flow/sim
 

@@ -14,11 +14,12 @@ vbias_pd pd 0 0
 vsettle settle 0 0
 xbias avdd 0 pd settle vbn vbp vref vped bias
 
-* servo mode: fast when fastmode is 1, with the integrator's acquisition capacitor switched in
-.param fastmode=0
-vfast fast 0 {dvdd*fastmode}
-vfastb fastb 0 {dvdd*(1-fastmode)}
-vrst rst 0 0
+* sequencer phase, with the switch gates at avdd as their drivers give them: fast when fastmode is 1,
+* with the acquisition capacitor across ci and h(s) fast; the hold phase adds the reset switch
+.param fastmode=0 holdmode=0
+vfast fast 0 {vdd*fastmode}
+vfastb fastb 0 {vdd*(1-fastmode)}
+vrst rst 0 {vdd*holdmode}
 
 xint int_r int_f vint rst fast fastb vref vbn vbp avdd 0 integrator
 vint_probe int_r int_f dc 0 ac 0
@@ -81,6 +82,13 @@ cdc servo_r 0 1p
 raid int_r aid 1e8 noisy=0
 laid aid vint 1e13
 
+* in the hold phase ci is shorted, so the servo loop is open and h(s) would integrate op_int's offset
+* onto c2 at dc, where the real hold phase lasts 200 us; 1 MOhm in series with 1e13 H across c2 then
+* holds vh near vref and fades above 1 Hz. It is open in the other phases.
+.param holdaid=1e20
+raidh h_r aidh {holdaid} noisy=0
+laidh aidh servo_r 1e13
+
 * starting guesses, because the servo closes several open-loop gains at dc
 .nodeset v(xbias.pgate)=1.3 v(xbias.ngate)=0.52 v(vref)=0.7
 .nodeset v(int_r)=0.7 v(int_f)=0.7 v(vint)=0.7 v(diff_r)=0.7 v(diff_f)=0.7 v(out)=0.7
@@ -100,7 +108,7 @@ laid aid vint 1e13
 define loopgain(tv, ti) (tv * ti - 1) / (tv + ti + 2)
 
 * each case sets the mode and the leakage, then measures its loops one at a time
-foreach case 1 2 3
+foreach case 1 2 3 4
   if $case eq 1
     set mode = normal
     set loops = ( int diff att h servo s1 s2 s3 s4 lo1 lo2 hi1 hi2 )
@@ -117,6 +125,13 @@ foreach case 1 2 3
     reset
     set mode = fast
     set loops = ( int h servo )
+  end
+  if $case eq 4
+    alterparam holdmode = 1
+    alterparam holdaid = 1e6
+    reset
+    set mode = hold
+    set loops = ( int h att )
   end
 
   * every margin fails, and no loop is measured, if the servo has not brought vint back to vref
@@ -188,10 +203,11 @@ let deviation[1] = 180 - abs($slow_servo_reverse)
 let deviation[2] = 180 - abs($fast_servo_fast)
 echo "servo loop phase a decade below the zero: $slow_servo_normal and $slow_servo_reverse deg normal, $fast_servo_fast deg fast"
 
-compose pm_int values 0 0
+compose pm_int values 0 0 0
 let pm_int[0] = $pm_int_normal
 let pm_int[1] = $pm_int_fast
-compose pm_att values 0 0 0 0 0 0 0 0 0 0
+let pm_int[2] = $pm_int_hold
+compose pm_att values 0 0 0 0 0 0 0 0 0 0 0
 let pm_att[0] = $pm_att_normal
 let pm_att[1] = $pm_att_reverse
 let pm_att[2] = $pm_s1_normal
@@ -202,9 +218,11 @@ let pm_att[6] = $pm_lo1_normal
 let pm_att[7] = $pm_lo2_normal
 let pm_att[8] = $pm_hi1_normal
 let pm_att[9] = $pm_hi2_normal
-compose pm_h values 0 0
+let pm_att[10] = $pm_att_hold
+compose pm_h values 0 0 0
 let pm_h[0] = $pm_h_normal
 let pm_h[1] = $pm_h_fast
+let pm_h[2] = $pm_h_hold
 compose pm_servo values 0 0 0
 let pm_servo[0] = $pm_servo_normal
 let pm_servo[1] = $pm_servo_reverse

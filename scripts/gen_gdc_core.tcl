@@ -38,8 +38,8 @@ for {set i 1} {$i <= $ratio * $spil_units} {incr i} {
 }
 puts $out ""
 puts $out "* dummy ring, off"
-puts $out "xdummy s s s s $unit m=$dummies  ; two full rows and both ends of the three inner rows"
-puts $out "xdummyn s s s avss $partner m=$dummies  ; in the same places as the pfet dummies"
+puts $out "xdummy s s s s $unit m=$dummies mult=$dummies  ; two full rows and both ends of the three inner rows"
+puts $out "xdummyn s s s avss $partner m=$dummies mult=$dummies  ; in the same places as the pfet dummies"
 puts $out ""
 puts $out "* r_att, two halves of straight segments in series, mid for the filter capacitor"
 set nodes [list x]
@@ -54,6 +54,6 @@ for {set i 1} {$i <= 2 * $half_segments} {incr i} {
     }
     puts $out $line
 }
-puts $out "xrdummy avss avss avss $segment m=2  ; one at each end of the bank"
+puts $out "xrdummy avss avss avss $segment m=2 mult=2  ; one at each end of the bank"
 puts $out ".ends"
 close $out
