@@ -9,7 +9,8 @@ xdready1 ready_l dvss dvss dvdd dvdd readyb sky130_fd_sc_hd__inv_1
 xdready2 readyb dvss dvss dvdd dvdd ready sky130_fd_sc_hd__inv_2  ; drives the pin
 
 * bias power-down on avdd, from the pin or the power-on reset
-xpdbias pd por avss avss avdd avdd pd_bias sky130_fd_sc_hd__or2_1
+xpdup pd pd_a avdd avss dvdd dvss level_up
+xpdbias pd_a por avss avss avdd avdd pd_bias sky130_fd_sc_hd__or2_1
 
 * wire estimates
 cwpor por_n dvss 10f
@@ -20,14 +21,19 @@ cwpdbias pd_bias avss 10f
 xbias avdd avss pd rst_g vbn vbp vref vped bias
 xchannel in out dcout rst_g fast_g fastb_g vref vped vbn vbp avdd avss channel
 
-* switch drivers on dvdd
-xdrst1 rst dvss dvss dvdd dvdd rstb sky130_fd_sc_hd__inv_1
-xdrst2 rstb dvss dvss dvdd dvdd rst_g sky130_fd_sc_hd__inv_1
-xdfast1 fast dvss dvss dvdd dvdd fastb_g sky130_fd_sc_hd__inv_1
-xdfast2 fastb_g dvss dvss dvdd dvdd fast_g sky130_fd_sc_hd__inv_1
+* switch drivers on avdd
+xrstup rst rst_g avdd avss dvdd dvss level_up
+xfastup fast fast_g avdd avss dvdd dvss level_up
+
+* fastb holds the dummy switch on in through every record, so its driver runs from a filtered avdd
+* to keep the supply tone off the input
+xrquiet avdd avdd_q avss sky130_fd_pr__res_high_po w=0.35 l=6024 ; 6 MOhm, as xrs in the servo
+xcquiet avdd_q avss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, corner near 7 kHz
+xfastbp fastb_g fast_g avdd_q avdd_q sky130_fd_pr__pfet_01v8 w=1 l=0.5 ; as the output of level_up
+xfastbn fastb_g fast_g avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
 
 * wire estimates
-cwrst rst_g dvss 20f
-cwfast fast_g dvss 20f
-cwfastb fastb_g dvss 10f
+cwrst rst_g avss 20f
+cwfast fast_g avss 20f
+cwfastb fastb_g avss 10f
 .ends
