@@ -52,13 +52,24 @@ xdip dok ddet dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
 xdin dok ddet dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 
 * both good, on dvdd
-xnandp1 bothb aok dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; l=1 as the inverters before it
-xnandp2 bothb dok dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+* aok is an avdd level, so it drives no pfet on dvdd; a current from the reference takes that
+* pfet's place and holds bothb high while aok keeps the stack open
+xnandp1 bothb dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; as xdm, nA
+xnandp2 bothb dok dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; l=1 as the inverters before it
 xnandn1 bothb aok nandm dvss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xnandn2 nandm dok dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xoutp por_n bothb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; minimum, drives the sequencer and the inverter below
 xoutn por_n bothb dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xpornp por por_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; minimum, drives the bias power-down gate
-xpornn por por_n avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* reset on avdd
+* por_n drives only an nfet against a current from the reference, so the reset holds with dvdd
+* absent or in either split; while avdd is not good, aok holds it directly
+xrsu rset pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; as xam, nA
+xrsa rset aok avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; standard vt for low leakage
+xrsn rset por_n avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ; outruns the nA pull-up at dvdd 1.62 V
+xrsip rsetb rset avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; l=1 limits the crowbar current while rset rises slowly
+xrsin rsetb rset avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+xporp por rsetb avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ; drives the bias power-down gate, l=0.5 for low leakage at ff and 70 C
+xporn por rsetb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 
 .ends
