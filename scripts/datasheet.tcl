@@ -19,7 +19,7 @@ set port_functions {
     ready {out {high once the wake-up sequence is done}}
     avdd {supply {analog supply, 1.62 to 1.98 V}}
     avss {supply {analog ground}}
-    dvdd {supply {sequencer and switch drivers}}
+    dvdd {supply {sequencer, power-on reset and the input side of the level shifters}}
     dvss {supply {digital ground}}
 }
 

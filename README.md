@@ -159,9 +159,13 @@ moves. At ss its recovery times agree with those of the step bench on transistor
 
 ## Sequencer
 
-`rtl/flutia_seq.sv` counts 100 kHz clock edges after its reset is released and drives the channel's
-switches through the kit's inverters on dvdd. In ngspice it runs on Icarus through d_cosim
-(`spice/flutia_seq.spice`).
+`rtl/flutia_seq.sv` counts 100 kHz clock edges after its reset is released. Its outputs and the `pd`
+pin reach avdd through level shifters (`spice/level_up.spice`), so every switch gate and every gate
+on avdd is driven from avdd whichever supply is higher. The driver of `fastb`, which holds the dummy
+switch on the input closed through a record, runs from avdd filtered by 6 MOhm and 4 pF, to keep the
+supply tone off the input. The power-on reset reaches avdd through an nfet on `por_n` against a nA
+current from its own reference, so it stays asserted with dvdd absent. In ngspice the sequencer runs
+on Icarus through d_cosim (`spice/flutia_seq.spice`).
 
 | signal | dir | function |
 |---|---|---|
