@@ -9,7 +9,7 @@ xdready1 ready_l dvss dvss dvdd dvdd readyb sky130_fd_sc_hd__inv_1
 xdready2 readyb dvss dvss dvdd dvdd ready sky130_fd_sc_hd__inv_2  ; drives the pin
 
 * bias power-down on avdd, from the pin or the power-on reset
-xpdup pd pd_a avdd avss dvdd dvss level_up
+xpdup pd pd_a por avdd avss dvdd dvss level_up
 xpdbias pd_a por avss avss avdd avdd pd_bias sky130_fd_sc_hd__or2_1
 
 * wire estimates
@@ -21,9 +21,9 @@ cwpdbias pd_bias avss 10f
 xbias avdd avss pd rst_g vbn vbp vref vped bias
 xchannel in out dcout rst_g fast_g fastb_g vref vped vbn vbp avdd avss channel
 
-* switch drivers on avdd
-xrstup rst rst_g avdd avss dvdd dvss level_up
-xfastup fast fast_g avdd avss dvdd dvss level_up
+* switch drivers on avdd, every switch open while the bias is down
+xrstup rst rst_g pd avdd avss dvdd dvss level_up
+xfastup fast fast_g pd avdd avss dvdd dvss level_up
 
 * fastb holds the dummy switch on in through every record, so its driver runs from a filtered avdd
 * to keep the supply tone off the input
