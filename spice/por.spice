@@ -58,7 +58,7 @@ xnandp1 bothb dg dvdd dvdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ; as xdm, nA
 xnandp2 bothb dok dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ; l=1 as the inverters before it
 xnandn1 bothb aok nandm dvss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 xnandn2 nandm dok dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=1
-xoutp por_n bothb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; minimum, drives the sequencer and the inverter below
+xoutp por_n bothb dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ; minimum, drives the sequencer and xrsn
 xoutn por_n bothb dvss dvss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * reset on avdd

@@ -164,7 +164,8 @@ pin reach avdd through level shifters (`spice/level_up.spice`), so every switch 
 on avdd is driven from avdd whichever supply is higher. The driver of `fastb`, which holds the dummy
 switch on the input closed through a record, runs from avdd filtered by 6 MOhm and 4 pF, to keep the
 supply tone off the input. The power-on reset reaches avdd through an nfet on `por_n` against a nA
-current from its own reference, so it stays asserted with dvdd absent. In ngspice the sequencer runs
+current from its own reference, so it stays asserted with dvdd absent. While the bias is down, the
+shifters hold every switch open, because with dvdd absent their latches have no defined state. In ngspice the sequencer runs
 on Icarus through d_cosim (`spice/flutia_seq.spice`).
 
 | signal | dir | function |
