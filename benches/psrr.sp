@@ -1,4 +1,4 @@
-input-referred current for a 10 mV, 100 kHz tone on avdd
+input-referred current for a 10 mV, 100 kHz tone on avdd and a 100 mV, 100 kHz tone on dvdd
 
 .include $ROOT/spice/servo.spice
 .include $ROOT/spice/gdc.spice
@@ -8,7 +8,7 @@ input-referred current for a 10 mV, 100 kHz tone on avdd
 
 xdut in out dcout pd rst fast avdd 0 dvdd 0 flutia_analog
 vavdd avdd 0 dc {vdd} ac 0
-vdvdd dvdd 0 {dvdd}
+vdvdd dvdd 0 dc {dvdd} ac 0
 vpd pd0 0 0
 rpd pd0 pd 1k
 vrst rst0 0 0
@@ -26,18 +26,23 @@ cdc dcout 0 1p
 .control
 op
 
-* supply to output
+* each supply to output
 alter vavdd acmag = 1
+ac lin 1 100k 100k
+let supply_gain = mag(v(out))
+alter vavdd acmag = 0
+alter vdvdd acmag = 1
 ac lin 1 100k 100k
 let supply_gain = mag(v(out))
 
 * input current to output
-alter vavdd acmag = 0
+alter vdvdd acmag = 0
 alter isense acmag = 1
 ac lin 1 100k 100k
 let zt = mag(v(out))
 
 let iin_pk_pa = 0.01 * ac1.supply_gain / zt * 1e12
-print iin_pk_pa
+let dvdd_pk_pa = 0.1 * ac2.supply_gain / zt * 1e12
+print iin_pk_pa dvdd_pk_pa
 .endc
 .end

@@ -197,13 +197,24 @@ stands in the pending list.
 
 ## Use
 
-The project needs these tools on the path: ngspice 45 with the Icarus co-simulation library (ivlng),
-Icarus Verilog, tclsh with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed off.
+On a fresh machine, two commands set everything up and run the work:
 
-The layout steps also need Magic and Netgen, and the sign-off's DRC uses KLayout. The model needs
+```
+make setup datasheet    # the channel's characterisation on transistors and the model, then its datasheet
+make setup check        # the tests and the whole sign-off, as CI runs them
+```
+
+`make setup` installs the Debian packages that the project uses (ImageMagick with the DejaVu Sans
+font for the datasheet's plots, Tcl and git where missing) and stops with a message when a tool that
+must come with the machine is missing. Those tools are ngspice 45 with the Icarus co-simulation library
+(ivlng), Icarus Verilog, tclsh with tcltest, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command that judges every row. Only a run whose last line reads SIGNOFF PASS is signed
+off. The layout steps also need Magic and Netgen, and the sign-off's DRC uses KLayout. The model needs
 OpenVAF. The sequencer's flow needs Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`.
-The datasheet's plots are drawn as SVG and converted by ImageMagick (`magick`) with the DejaVu Sans font.
+`.ci/run` runs `make setup` and `make check`, then `make datasheet` on the same run.
+
+Every target that simulates builds what the configuration names first (the sequencer for d_cosim
+and the drawn core), so each command below works on a fresh clone and in any order.
 
 | command | what it does |
 |---|---|
@@ -215,11 +226,11 @@ The datasheet's plots are drawn as SVG and converted by ImageMagick (`magick`) w
 | `make model` | compiles the Verilog-A model and runs its bench at tt, ss and ff |
 | `make seq` | the sequencer's testbench and reset test in Icarus, then its OpenROAD flow on sky130hd |
 | `make datasheet` | plots and `doc/datasheet.rst` from the channel's sign-off run, which it starts if there is none |
+| `make setup` | installs the Debian packages and checks the machine's tools |
 | `make test` | the Tcl scripts' tests |
 | `make check` | builds the sequencer and the layout, runs the tests and `signoff run` on each configuration |
 
-`make check` is what CI runs, through `.ci/run`, which then runs `make datasheet` on the same run and
-prints the pending list and its own run time.
+`.ci/run` also prints the pending list and its own run time.
 
 ## Layout of the repository
 
