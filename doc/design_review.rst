@@ -6,7 +6,10 @@ plan carries their fixes (findings 1 to 10). Findings 11 to 15 were met later in
 simulations and were reviewed the same way. Findings 16 to 19 come from a second review of the plan,
 worked by reading alone, and findings 20 to 26 from a review of the first channel that re-ran its
 checks, read its netlists and benches, and ran benches kept apart from the project's own. Findings 27
-and 28 were met in the channel's own runs after those repairs. Severity is "cannot work", "fails" a binding row, or
+and 28 were met in the channel's own runs after those repairs. Findings 29 to 34 come from a review of
+the signed-off channel that re-ran ``.ci/run`` on a clean clone, read the netlists and ran benches
+kept apart from the project's own, at supplies split across their range and with the mismatch of
+each device's whole area. Severity is "cannot work", "fails" a binding row, or
 "risks" one. A covering run is named by its bench and, where it matters, its corner.
 
 .. list-table::
@@ -218,3 +221,54 @@ and 28 were met in the channel's own runs after those repairs. Severity is "cann
      - Each of G_DC's 102 units has a diode-connected nfet_01v8_lvt partner, drawn in the core, as in
        finding 22. The dcop bench fails when x or OP_h's summing node leaves vref by 10 mV.
      - ``dc_offset_cold_mismatch``, 20 samples at ss: -5.57 to 3.07 mV on the schematic.
+   * - 29
+     - At ff and 70 C with avdd at 1.98 V and dvdd at 1.62 V the power bench read 3.72 uA in
+       power-down. The power-on reset's output inverter and the bias's settle inverter sat on avdd
+       with inputs that swing only to dvdd, and their pfets drew about 1.8 uA each. The row was lost
+       once dvdd sat about 0.24 V below avdd, a legal condition that no corner runs.
+     - fails pd_current
+     - Every gate on avdd is driven from avdd. pd, rst and fast pass through ``level_up``, a latch on
+       avdd with nfet pull-downs from dvdd, whose output is held low while the bias is down. The
+       power-on reset reaches avdd through an nfet on por_n against a nA current from its own
+       reference, so it stays asserted with dvdd absent. The planted fault ``bias_settle_from_dvdd``
+       takes the settle input ahead of its shifter again.
+     - ``pd_current_split``: power-down current at 70 C with dvdd at 1.62 and 1.98 V at every corner.
+       The four ``powerup_*_split`` rows run the supply ramps in both orders at both ends of dvdd.
+   * - 30
+     - In normal mode the dummy switch on ``in`` had its gate on fastb at dvdd, so a 10 mV, 100 kHz
+       tone on dvdd appeared as 7.8 pA peak at the input at ff, and a digital supply can carry ten
+       times that tone.
+     - risks psrr beside the digital readout
+     - Every switch gate is driven from avdd. The driver of fastb, which holds the dummy on through a
+       record, runs from avdd filtered by 6 MOhm and 4 pF, because an unfiltered avdd on that gate
+       raised the avdd tone at the input from 23.5 to 27.8 pA at ss.
+     - ``psrr_dvdd``: a 100 mV, 100 kHz tone on dvdd at most 100 pA peak input-referred at every
+       corner (``psrr.dvdd_pk_pa``); 77.7 pA at ff before the repair.
+   * - 31
+     - Every device written ``m=N`` carried the mismatch of a single unit, because the kit scales
+       its mismatch by 1 / sqrt(l w mult) and ``m`` leaves mult at 1. OP_int's input pair was
+       simulated with about 4.1 mV of threshold sigma a side, where its 350 um2 give 0.58 mV.
+     - risks dc_offset_mismatch, and misread the leakage read's spread
+     - Every multi-finger device is written ``m=N mult=N``, the switches through a ``fingers``
+       parameter of ``switch_n``. The units of G_DC's ratio array stay separate instances.
+     - ``dc_offset_mismatch``, ``dc_offset_cold_mismatch`` and ``leak_read_mismatch`` over 20 samples.
+   * - 32
+     - ``make sim BENCH=noise CORNER=ss VDD=1.62 TEMP=70``, ``make wake CORNER=ff TEMP=0`` and
+       ``make model`` stopped on a fresh clone with "there is no file build/layout/gdc_core.mag",
+       because those targets did not build the layout that the configuration names.
+     - fails the specification's commands
+     - Every target that runs ``signoff sim`` builds the sequencer and the layout first, and
+       ``make setup`` installs the Debian packages that the project uses.
+     - Each command of the specification run once on a fresh clone as its first command (README,
+       Use).
+   * - 33
+     - The hold phase, with the reset and the acquisition switches both closed, was in no stability
+       run. OP_int's loop read 71.8 degrees at tt and 60.3 degrees at ss there, and at ss the
+       operating point converged only with an aid across C2, because the fast path integrates
+       OP_int's offset at dc while the reset shorts Ci.
+     - risks pm_integrator
+     - The stab bench runs the hold phase at every corner (OP_int, OP_h and OP_att's loops), with
+       1 MOhm in series with 1e13 H across C2 holding vh near vref as the 200 us hold leaves it.
+     - ``stab.pm_int_deg``, ``pm_h_deg`` and ``pm_att_deg`` at every corner include the hold phase:
+       60.3, 100.0 and 72.8 degrees at ss (signoff sim, stab, ss).
+

@@ -302,3 +302,41 @@ use (model bench, tt). With steps of 50 or 20 us the same parameters give 61.3 t
 overshoot of 40 mV. The records now step at 20 us at most, and the bench reads 61.7, 88.4 and 43.0 ms
 for -1 nA at tt, ss and ff (model bench). The +1 nA figures, among them the worst one (134.7 ms at
 ss), moved by less than 0.1 ms.
+
+Dummy switch gate on avdd
+-------------------------
+
+With every switch gate moved from dvdd to avdd, the dummy switch on ``in`` held its gate at avdd
+through a record, and the 10 mV avdd tone at the input rose from 23.46 to 27.82 pA at ss (signoff sim,
+psrr, ss, schematic). The driver of fastb now runs from avdd filtered by 6 MOhm and 2 pF, which gave
+24.08 pA, and with 4 pF 23.78 pA, where it stays.
+
+Leakage of the level shifters
+-----------------------------
+
+The first level shifters had two outputs each, and their inverters were drawn at L = 0.15 um. Each
+such inverter leaks 21 to 32 nA at ff and 70 C, and power-down current rose from 0.124 to 0.293 uA
+with dvdd equal to avdd (signoff sim, power, ff). One output a shifter and L = 0.5 um for every logic
+device on avdd brought it to 0.110 uA.
+
+Shifter latch floating with dvdd absent
+---------------------------------------
+
+With dvdd absent neither of a shifter's pull-downs acts, and in a deck of the power-on reset, the pd
+shifter and the or2 at ss and 70 C, the latch rested with its output node at 0.78 V and the output
+inverter drew 201 nA from avdd. The output stage is now a NOR of the latch node and a hold input,
+which the power-on reset or the bias power-down drives, and the same deck reads 8.9 nA. Every switch is
+therefore open while the bias is down.
+
+nfet_01v8 at L = 24 um does not simulate
+----------------------------------------
+
+An op-amp load drawn as nfet_01v8 at L = 24 um stopped ngspice, because the kit has no model bin
+above L = 20.2 um for that device. The loads were drawn at L = 20 um.
+
+Larger G_DC units shorted the core's avss to its common node
+------------------------------------------------------------
+
+With units of four times the area, the array grew wider than the R_att bank, and the x strap's
+metal2 and the avss line from the nfet ring crossed the common node s (Magic DRC and Netgen LVS on
+the drawn core). Both wires now route around an array of any width.
