@@ -313,7 +313,8 @@ foreach {net j} [list x 1 mid $mid_joint vh [expr {$segments - 2}]] {
     rect m1 [expr {$exit_x - 0.2}] [expr {$y - 0.2}] [expr {$exit_x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$exit_x - 0.13}] [expr {$y - 0.13}] [expr {$exit_x + 0.13}] [expr {$y + 0.13}]
     if {$net eq "x"} {
-        rect m2 [expr {$exit_x + 0.2}] [expr {$y - 0.3}] $strap_x [expr {$y + 0.3}]
+        rect m2 [expr {min($exit_x - 0.2, $strap_x)}] [expr {$y - 0.3}] [expr {max($exit_x + 0.2, $strap_x)}] \
+            [expr {$y + 0.3}]
         set strap_top [expr {($rows - 2) * $row_pitch + 3.6}]
         rect m2 $strap_x $y [expr {$strap_x + 0.6}] $n_strap_top
         pin x metal2 $strap_x [expr {$strap_top - 0.6}] [expr {$strap_x + 0.6}] $strap_top 2
@@ -325,11 +326,14 @@ foreach {net j} [list x 1 mid $mid_joint vh [expr {$segments - 2}]] {
 }
 
 # the nfet ring reaches avss on metal1 down the left side, to the top of the guard ring
+# the line runs left of the n-well ring wherever the array is wider than the bank
 set guard_x [expr {[lindex $bbox 0] / 200.0 + 0.9}]
 set guard_y [expr {[lindex $bbox 3] / 200.0 - 0.3}]
 set n_ring_y [expr {$nry0 + $ring_w / 2.0}]
-rect m1 [expr {$guard_x - 0.2}] $guard_y [expr {$guard_x + 0.2}] [expr {$n_ring_y + 0.165}]
-rect m1 [expr {$guard_x - 0.2}] [expr {$n_ring_y - 0.165}] $nrx0 [expr {$n_ring_y + 0.165}]
+set avss_col [expr {min($guard_x, $rx0 - 1.0)}]
+rect m1 [expr {$avss_col - 0.2}] [expr {$guard_y - 0.2}] [expr {$guard_x + 0.2}] [expr {$guard_y + 0.2}]
+rect m1 [expr {$avss_col - 0.2}] $guard_y [expr {$avss_col + 0.2}] [expr {$n_ring_y + 0.165}]
+rect m1 [expr {$avss_col - 0.2}] [expr {$n_ring_y - 0.165}] $nrx0 [expr {$n_ring_y + 0.165}]
 
 # s on the ring, avss on the guard ring next to a dummy
 set ring_y [expr {$array_h / 2.0}]
