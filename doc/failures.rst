@@ -340,3 +340,15 @@ Larger G_DC units shorted the core's avss to its common node
 With units of four times the area, the array grew wider than the R_att bank, and the x strap's
 metal2 and the avss line from the nfet ring crossed the common node s (Magic DRC and Netgen LVS on
 the drawn core). Both wires now route around an array of any width.
+
+Stab bench without an operating point at ss with a larger G_DC
+-------------------------------------------------------------
+
+With OP_att in a cell of its own with a 800 or 1600 um2 input pair and G_DC's units at four times
+the area, the stab bench at ss found no operating point in its normal, fast and hold cases, and every
+margin read -180 degrees (signoff sim, stab, ss). At +1 nA the common node s sits near 0.33 V with the
+nfet partners carrying the current, and neither starting guesses nor gmin stepping reached it.
+ngspice's transient fallback then left vref at 0.16 V on its TOhm filter. A separate operating point
+of the same circuit converged to vint 1 mV from vref, and a loop deck of G_DC alone on the extracted
+core read 63 to 75 degrees at ss and ff, so the fault lies in convergence. The larger G_DC was not
+kept (README, Leakage read), and the bench was left as it is.

@@ -89,11 +89,47 @@ Rows of the project's own:
 | ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | | extracted |
 | G_DC of the extracted core alone | 7 to 11 nS | 10.57 nS | ff | 8.88 to 10.57 nS | extracted |
 
-The leakage read spreads by 9% over mismatch, more than the 3 to 6% that the plan expected, because
-the offsets of OP_int and OP_att move T_spil's V_SG directly. The two stretch rows gate nothing and no
-design change was made for them. The datasheet, `doc/datasheet.rst`, is written by `make datasheet`
-from the same run and carries the same figures with the input range against frequency and the
-overload recovery at each corner.
+The two stretch rows gate nothing, and the leakage read is described below. The datasheet,
+`doc/datasheet.rst`, is written by `make datasheet` from the same run and carries the same figures
+with the input range against frequency and the overload recovery at each corner.
+
+### Leakage read
+
+The leakage read is taken from dcout through the nominal 10 nS of G_DC. Over 20 mismatch samples at
+tt it spreads by 5.1% (sigma over mean), against the stretch row's 2%. Every multi-finger device is
+simulated with the mismatch of its whole area (`m=N mult=N`). An earlier 9.2% came from runs in which
+each such device carried the mismatch of one unit, and OP_int's input pair alone had 4.1 mV of
+threshold sigma a side instead of 0.58 mV.
+
+The read's sources were found by its sensitivity to 1 mV in series with each gate or input, and to
+1% of R_att, at tt. Each sensitivity was multiplied by the kit's sigma for that device
+(sw_mm_vth0 / sqrt(W L mult)). An offset costs about 1.3% of the read a millivolt, less than the 3%
+that the plan assumed, because the read weights T_spil's pfet side (1.5 nA at -1 nA of leakage) by
+0.75 and its nfet partners (0.5 nA at +1 nA) by -0.25, and the two partly cancel.
+
+| source | sensitivity | sigma | share of the read |
+|---|---|---|---|
+| OP_att input pair, lvt, 20 um2 a side | -1.24 %/mV | 3.44 mV | 4.27% |
+| T_spil, two pfet units of 20 um2 | +1.99 %/mV | 0.93 mV | 1.84% |
+| T_spil's nfet partners, two lvt units of 4 um2 | -0.69 %/mV | 1.93 mV | 1.33% |
+| OP_int input pair, 350 um2 a side | +1.37 %/mV | 0.82 mV | 1.13% |
+| OP_att loads | -0.96 %/mV | 0.69 mV | 0.66% |
+| OP_int top mirror, T_att and its partners, R_att, pedestal | | | under 0.3% each |
+| root sum of squares | | | 5.0% |
+
+T_spil with its partners alone gives 2.3%, so the row cannot be met without a larger drawn core. Three
+attempts were made, each at tt over the same 20 samples (signoff sim, dcop, schematic with the
+extracted core):
+
+| attempt | read | cost |
+|---|---|---|
+| OP_att's non-inverting input on `in`, so that OP_int's offset leaves T_spil's V_SG | no figure | the dcop bench lost its operating point, and ngspice's transient fallback left vref 0.2 V low on its filter |
+| OP_att as its own cell with an 800 um2 pair, and G_DC's units four times the area at the same W/L | 0.0128 | bandwidth 239 kHz at ss, noise 11.22 pA at ff and 70 C, and the stab bench found no operating point at ss |
+| as the second, with OP_att's pair at 1600 um2 and 6 uA a side and its loads in strong inversion | 0.0131 over the first 11 samples | bandwidth 240 kHz at ss, noise 10.81 pA at ff and 70 C, and the stab bench still found no operating point at ss |
+
+None of the three is kept. The third meets the noise and bandwidth rows, but its stability at ss is
+not shown, and it spends half of the noise margin and a fifth of the bandwidth, which the wider
+and quieter channel that follows needs. The row stands in `signoff/pending` with its figure.
 
 In the dcop bench at tt, ngspice found the first operating point only through its transient fallback,
 which signoff notes. The offset that the bench reads there, -1.22 mV, is the one that the previous
