@@ -18,8 +18,9 @@ vdvdd dvdd 0 pwl(0 0 {dvdd_start} 0 {dvdd_start + 100u} {dvdd})
 vclk clk0 0 pulse(0 {dvdd} 5u 5n 5n 4.995u 10u)
 rclk clk0 clk 1k
 
-* pd low through the ramps, a full power-down at 1.35 ms, then a pulse in the middle of the next sequence
-vpd pd0 0 pwl(0 0 1.35m 0 1.35005m {dvdd} 1.4m {dvdd} 1.40005m 0 1.65m 0 1.65005m {dvdd} 1.67m {dvdd} 1.67005m 0)
+* pd low through the ramps and the first record, a full power-down at 2.15 ms, then a pulse in the
+* middle of the next sequence
+vpd pd0 0 pwl(0 0 2.15m 0 2.15005m {dvdd} 2.2m {dvdd} 2.20005m 0 2.45m 0 2.45005m {dvdd} 2.47m {dvdd} 2.47005m 0)
 rpd pd0 pd 1k
 
 csense in 0 1p
@@ -31,11 +32,12 @@ cready ready 0 50f
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control
-save v(out) v(ready) v(xdut.xanalog.vref)
-tran 0.5u 2.3m 0 1u
+save v(out) v(ready) v(xdut.xanalog.vref) v(xdut.xanalog.xchannel.vint)
+tran 0.5u 3m 0 1u
 
 let supplies_up = 300u
-let pulse_end = 1.67m
+let pd_start = 2.15m
+let pulse_end = 2.47m
 
 * a failed measure keeps its old value, so each one starts from a value that fails
 let ready_first = -1
@@ -44,8 +46,8 @@ let out_final = -1
 let last_out = -1
 let vref_ready = -1
 meas tran ready_first when v(ready)=0.9 rise=1 > /dev/null
-meas tran ready_second when v(ready)=0.9 rise=1 from=1.36m > /dev/null
-meas tran out_final avg v(out) from=1.25m to=1.33m > /dev/null
+meas tran ready_second when v(ready)=0.9 rise=1 from=2.16m > /dev/null
+meas tran out_final avg v(out) from=2.05m to=2.13m > /dev/null
 
 let ready_us = -1
 let vref_v = -1
@@ -58,7 +60,7 @@ if ready_first > 0
 end
 if out_final > 0
   let error = abs(v(out) - out_final) - 0.02
-  meas tran last_out when error=0 cross=last from=supplies_up to=1.33m > /dev/null
+  meas tran last_out when error=0 cross=last from=supplies_up to=2.13m > /dev/null
   if last_out > 0
     let settle_ms = (last_out - supplies_up) * 1000
   end
@@ -69,6 +71,22 @@ if ready_second > 0
   let restart_us = (ready_second - pulse_end) * 1e6
 end
 
-print ready_us vref_v settle_ms restart_us
+* vint from ready to the power-down, long enough for the servo to show a current learned wrong in
+* acquisition, which peaks some milliseconds after ready
+let vint_peak_mv = 1000
+if ready_first > 0
+  let vint = v(xdut.xanalog.xchannel.vint) - v(xdut.xanalog.vref)
+  let vint_high = 1
+  let vint_low = -1
+  meas tran vint_high max vint from=ready_first to=pd_start > /dev/null
+  meas tran vint_low min vint from=ready_first to=pd_start > /dev/null
+  if (vint_high gt 0.4) or (vint_low lt -0.4)
+    echo "vint left its swing after ready: $&vint_low V to $&vint_high V about vref"
+  else
+    let vint_peak_mv = 1000 * ((vint_high gt -vint_low) * vint_high + (vint_high le -vint_low) * -vint_low)
+  end
+end
+
+print ready_us vref_v settle_ms restart_us vint_peak_mv
 .endc
 .end
