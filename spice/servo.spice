@@ -19,10 +19,10 @@ xc2 sum c2b sky130_fd_pr__cap_mim_m3_1 w=65.4 l=65.4  ; 8.8 pF, crossover at 90 
 * fast mode
 * the fast integral path feeds the summing node directly, because a path through stage 4 alone
 * inverts once and would reverse the loop
-xrs c2b vh avss sky130_fd_pr__res_high_po w=0.35 l=6024  ; 6 MOhm, zero at 3 kHz with c2
-xcs c2b vh sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, keeps op_h's loop from the pole of 6 MOhm on the summing node, and its own pole with rs near 130 kHz clear of the fast crossover
+xrs c2b vh avss sky130_fd_pr__res_high_po w=0.35 l=4950  ; 4.9 MOhm, zero at 3.7 kHz with c2, a quarter of the fast crossover, so acquisition settles without ringing
+xcs c2b vh sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, keeps op_h's loop from the pole of rs on the summing node, its own pole with rs at 160 kHz
 xsws c2b vh fastb avss switch_n
-xrf vint rfm avss sky130_fd_pr__res_high_po w=0.35 l=301  ; 0.3 MOhm, gain 20 puts the crossover at four times the zero, so acquisition settles without ringing
+xrf vint rfm avss sky130_fd_pr__res_high_po w=0.35 l=247  ; 0.25 MOhm, proportional gain 20 with rs, crossover near 15 kHz
 xswf1 rfm tee fast avss switch_n
 xswf2 tee sum fast avss switch_n
 xswt tee x4 fastb avss switch_n  ; holds the tee at stage 4's virtual ground in normal mode, so xswf2 sees no voltage and xswf1's leak is divided by 20
