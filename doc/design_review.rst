@@ -128,7 +128,7 @@ each device's whole area. Severity is "cannot work", "fails" a binding row, or
        with two integrators).
      - cannot work
      - Already handled: Cmid is 2 pF on R_att's midpoint, whose two 1 MOhm halves put its pole near
-       160 kHz, far above the fast crossover near 8 kHz.
+       160 kHz, far above the fast crossover of 11 to 18 kHz.
      - ``stab.pm_servo_deg``, fast mode, every corner: 54.2 to 54.5 degrees (``.ci/run``, extracted
        core).
    * - 18
@@ -271,4 +271,20 @@ each device's whole area. Severity is "cannot work", "fails" a binding row, or
        1 MOhm in series with 1e13 H across C2 holding vh near vref as the 200 us hold leaves it.
      - ``stab.pm_int_deg``, ``pm_h_deg`` and ``pm_att_deg`` at every corner include the hold phase:
        60.3, 100.0 and 72.8 degrees at ss (signoff sim, stab, ss).
+   * - 34
+     - With both supplies ramped together over 50 us, pd low, the clock running and 1 nA of
+       leakage, vint left vref by up to 97 mV at ss in the 10 ms after ready (33 mV at tt, 14 mV at
+       ff), where a release from a short power-down held 23.9 mV. The fast PI crossed at about twice
+       its zero, so its closed-loop poles rang with a period of about 390 us, longer than the 300 us
+       acquisition. After a power-up G_DC's common node had to cross from the pfets to the nfet
+       partners during acquisition, C2 still carried 244 pA through Rs at release, and shorting Rs
+       stepped vh by 1.48 mV, about 13 pA through G_DC.
+     - fails wake after a power-up
+     - Rs of 4.9 MOhm and Rf of 0.25 MOhm keep the proportional gain at 20 and put the zero at
+       3.7 kHz, a quarter of the fast crossover, where the loop settles within acquisition. Cs of
+       0.2 pF keeps its pole with Rs at 160 kHz, clear of the crossover.
+     - ``powerup_vint`` and ``powerup_vint_split``: vint's largest excursion from ready to a power-down
+       1.3 ms later, in both supply orders at every corner, at most 50 mV. The old circuit reads
+       71.0 and 66.2 mV at ss in it (signoff sim, powerup, ss). The 10 ms record (``powerup_long``,
+       outside CI) is given in the README.
 

@@ -352,3 +352,22 @@ ngspice's transient fallback then left vref at 0.16 V on its TOhm filter. A sepa
 of the same circuit converged to vint 1 mV from vref, and a loop deck of G_DC alone on the extracted
 core read 63 to 75 degrees at ss and ff, so the fault lies in convergence. The larger G_DC was not
 kept (README, Leakage read), and the bench was left as it is.
+
+Fast loop rang through acquisition
+----------------------------------
+
+After a power-up vint wandered up to 97 mV from vref at ss within 10 ms of ready (powerup_long, ss,
+schematic with the extracted core). The fast PI crossed at about twice its 2.6 kHz zero at ss, so its
+closed-loop poles rang with a period of about 390 us, longer than the 300 us acquisition, and C2
+still carried a current through Rs when release shorted it. Halving Rf alone moved the crossover
+up, but Cs's pole with Rs at 50 to 60 kHz then cost the fast servo loop its margin (48.7 degrees at
+ss and 47.1 at ff, stab bench), and with Cs at 0.2 pF the wake bench at ss read 62.7 mV, because the
+overdamped loop settled through a real pole near its zero and left 132 pA in Rs. Rs and Rf were then
+scaled down together, to 4.9 and 0.25 MOhm, which puts the zero at a quarter of the crossover. The
+wake bench at ss reads 5.2 mV and the fast servo loop keeps 54.3 and 53.2 degrees at ss and ff
+(signoff sim, schematic with the extracted core).
+
+During the hold phase fast mode is on while the reset shorts Ci, so the fast integral path still
+integrates the offset between vint and the summing node with no loop around it, about 0.35 V/ms at
+ss with the smaller Rf. This sets vh at the start of acquisition and is what remains of the
+excursion after a power-up.

@@ -21,8 +21,8 @@ module flutia_model(in, out, vint, vh, vref, rst, fast);
     parameter real ra = 70e9 exclude 0;
     parameter real ilim_pos = 1 from (0:inf);
     parameter real ilim_neg = 1 from (0:inf);
-    parameter real rf = 0.6e6 from (0:inf);
-    parameter real rs = 6e6 from [0:inf);
+    parameter real rf = 0.25e6 from (0:inf);
+    parameter real rs = 4.9e6 from [0:inf);
 
     // g_dc with the pedestal: current into in against vh - vh0, zero at vh0
     parameter real gdc1 = -10e-9;
