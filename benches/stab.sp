@@ -83,8 +83,9 @@ raid int_r aid 1e8 noisy=0
 laid aid vint 1e13
 
 * in the hold phase ci is shorted, so the servo loop is open and h(s) would integrate op_int's offset
-* onto c2 at dc, where the real hold phase lasts 200 us; 1 MOhm in series with 1e13 H across c2 then
-* holds vh near vref and fades above 1 Hz. It is open in the other phases.
+* onto c2 at dc, where the real hold phase lasts 200 us; a resistor equal to rf in series with 1e13 H
+* across c2 then holds vh one offset from vref and fades above 1 Hz. It is open in the other phases.
+* newton found no operating point at tt with 1 MOhm there, and does with 0.25 or 10 MOhm.
 .param holdaid=1e20
 raidh h_r aidh {holdaid} noisy=0
 laidh aidh servo_r 1e13
@@ -128,7 +129,7 @@ foreach case 1 2 3 4
   end
   if $case eq 4
     alterparam holdmode = 1
-    alterparam holdaid = 1e6
+    alterparam holdaid = 0.25e6
     reset
     set mode = hold
     set loops = ( int h att )

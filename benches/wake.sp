@@ -16,7 +16,9 @@ vpd pd0 0 pwl(0 {dvdd} 20u {dvdd} 20.005u 0)
 rpd pd0 pd 1k
 
 csense in 0 1p
-isense 0 in dc 1n
+* leakage into in, 1 nA unless a row gives the other sign
+.param leak=1n
+isense 0 in dc {leak}
 cload out 0 5p
 cdc dcout 0 1p
 cready ready 0 50f

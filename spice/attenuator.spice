@@ -5,6 +5,8 @@
 xop vref amp s vbn vbp avdd avss ota_att
 
 * current out of x_in
+* the ratio side is one instance, because the ratio is a parameter of the cell. Its mult gives it
+* the mismatch of its whole area, as separate units would give to first order.
 xatt xin xin s s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6 m={ratio} mult={ratio}  ; lvt keeps s below avdd at 160 nA, ss
 xspil xout xout s s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=10.6 ps=10.6  ; one unit, identical junctions for the reverse direction
 
