@@ -11,15 +11,19 @@ loop gains of every feedback amplifier and of the dc servo, by tian's double inj
 
 vavdd avdd 0 {vdd}
 vbias_pd pd 0 0
-vsettle settle 0 0
+* the reset also closes the vref filter's bypass, as rst does in the hold phase
+vsettle settle 0 {vdd*holdmode}
 xbias avdd 0 pd settle vbn vbp vref vped bias
 
 * sequencer phase, with the switch gates at avdd as their drivers give them: fast when fastmode is 1,
-* with the acquisition capacitor across ci and h(s) fast; the hold phase adds the reset switch
+* with the acquisition capacitor across ci and h(s) fast; the hold phase adds the reset switch, and
+* h(s) stays in normal mode until the reset opens
 .param fastmode=0 holdmode=0
 vfast fast 0 {vdd*fastmode}
 vfastb fastb 0 {vdd*(1-fastmode)}
 vrst rst 0 {vdd*holdmode}
+vacq acq 0 {vdd*fastmode*(1-holdmode)}
+vacqb acqb 0 {vdd*(1-fastmode*(1-holdmode))}
 
 xint int_r int_f vint rst fast fastb vref vbn vbp avdd 0 integrator
 vint_probe int_r int_f dc 0 ac 0
@@ -29,7 +33,7 @@ xdiff vint diff_r diff_f out vref vbn vbp avdd 0 differentiator
 vdiff_probe diff_r diff_f dc 0 ac 0
 idiff_probe 0 diff_f dc 0 ac 0
 
-xservo vint servo_r h_r h_f s1_r s1_f s2_r s2_f s3_r s3_f s4_r s4_f vref fast fastb vbn vbp avdd 0 servo
+xservo vint servo_r h_r h_f s1_r s1_f s2_r s2_f s3_r s3_f s4_r s4_f vref acq acqb vbn vbp avdd 0 servo
 vh_probe h_r h_f dc 0 ac 0
 ih_probe 0 h_f dc 0 ac 0
 vs1_probe s1_r s1_f dc 0 ac 0
@@ -49,8 +53,8 @@ erail_low vint_low rail_low vref 0 1
 vrail_low rail_low 0 dc -0.4
 erail_high vint_high rail_high vref 0 1
 vrail_high rail_high 0 dc 0.4
-xrail_low vint_low vh_low lo_sum lo_sum lo1_r lo1_f lo2_r lo2_f lo3 lo3 lo4 lo4 vref fast fastb vbn vbp avdd 0 servo
-xrail_high vint_high vh_high hi_sum hi_sum hi1_r hi1_f hi2_r hi2_f hi3 hi3 hi4 hi4 vref fast fastb vbn vbp avdd 0 servo
+xrail_low vint_low vh_low lo_sum lo_sum lo1_r lo1_f lo2_r lo2_f lo3 lo3 lo4 lo4 vref acq acqb vbn vbp avdd 0 servo
+xrail_high vint_high vh_high hi_sum hi_sum hi1_r hi1_f hi2_r hi2_f hi3 hi3 hi4 hi4 vref acq acqb vbn vbp avdd 0 servo
 cvh_low vh_low 0 1p
 vlo1_probe lo1_r lo1_f dc 0 ac 0
 ilo1_probe 0 lo1_f dc 0 ac 0
@@ -82,10 +86,10 @@ cdc servo_r 0 1p
 raid int_r aid 1e8 noisy=0
 laid aid vint 1e13
 
-* in the hold phase ci is shorted, so the servo loop is open and h(s) would integrate op_int's offset
-* onto c2 at dc, where the real hold phase lasts 200 us; a resistor equal to rf in series with 1e13 H
-* across c2 then holds vh one offset from vref and fades above 1 Hz. It is open in the other phases.
-* newton found no operating point at tt with 1 MOhm there, and does with 0.25 or 10 MOhm.
+* in the hold phase ci is shorted, so the servo loop is open and h(s) integrates at dc with nothing
+* to hold it, where the real hold phase lasts 200 us; 0.25 MOhm in series with 1e13 H across c2 then
+* holds vh near vref and fades above 1 Hz. It is open in the other phases. Newton found no operating
+* point at tt with 1 MOhm there.
 .param holdaid=1e20
 raidh h_r aidh {holdaid} noisy=0
 laidh aidh servo_r 1e13

@@ -267,10 +267,12 @@ each device's whole area. Severity is "cannot work", "fails" a binding row, or
        operating point converged only with an aid across C2, because the fast path integrates
        OP_int's offset at dc while the reset shorts Ci.
      - risks pm_integrator
-     - The stab bench runs the hold phase at every corner (OP_int, OP_h and OP_att's loops), with
-       1 MOhm in series with 1e13 H across C2 holding vh near vref as the 200 us hold leaves it.
+     - The stab bench runs the hold phase at every corner (OP_int, OP_h and OP_att's loops) in the
+       state that the sequencer gives it: the reset, the acquisition switches and vref's bypass
+       closed, and H(s) in normal mode (finding 34). 0.25 MOhm in series with 1e13 H across C2 holds
+       vh near vref at dc, where the servo loop is open.
      - ``stab.pm_int_deg``, ``pm_h_deg`` and ``pm_att_deg`` at every corner include the hold phase:
-       60.3, 100.0 and 72.8 degrees at ss (signoff sim, stab, ss).
+       59.7, 68.2 and 65.5 degrees at ss (signoff sim, stab, ss).
    * - 34
      - With both supplies ramped together over 50 us, pd low, the clock running and 1 nA of
        leakage, vint left vref by up to 97 mV at ss in the 10 ms after ready (33 mV at tt, 14 mV at
@@ -282,7 +284,9 @@ each device's whole area. Severity is "cannot work", "fails" a binding row, or
      - fails wake after a power-up
      - Rs of 4.9 MOhm and Rf of 0.25 MOhm keep the proportional gain at 20 and put the zero at
        3.7 kHz, a quarter of the fast crossover, where the loop settles within acquisition. Cs of
-       0.2 pF keeps its pole with Rs at 160 kHz, clear of the crossover.
+       0.2 pF keeps its pole with Rs at 160 kHz, clear of the crossover. H(s) is fast in acquisition
+       alone, because in the hold phase the reset shorts Ci and the fast path integrated OP_int's
+       offset onto C2 with no loop around it.
      - ``powerup_vint`` and ``powerup_vint_split``: vint's largest excursion from ready to a power-down
        1.3 ms later, in both supply orders at every corner, at most 50 mV. The old circuit reads
        71.0 and 66.2 mV at ss in it (signoff sim, powerup, ss). The 10 ms record (``powerup_long``,

@@ -367,7 +367,21 @@ scaled down together, to 4.9 and 0.25 MOhm, which puts the zero at a quarter of 
 wake bench at ss reads 5.2 mV and the fast servo loop keeps 54.3 and 53.2 degrees at ss and ff
 (signoff sim, schematic with the extracted core).
 
-During the hold phase fast mode is on while the reset shorts Ci, so the fast integral path still
-integrates the offset between vint and the summing node with no loop around it, about 0.35 V/ms at
-ss with the smaller Rf. This sets vh at the start of acquisition and is what remains of the
-excursion after a power-up.
+With the switch drivers on avdd added, the same power-up record still read 44.2 mV at ss (signoff
+sim, powerup_long, ss). During the hold phase fast mode was on while the reset shorted Ci, so the
+fast integral path integrated the offset between vint and the summing node with no loop around it,
+about 0.35 V/ms at ss with the smaller Rf, and set vh at the start of acquisition far from where
+acquisition left it. H(s) now takes the fast path only while fast is high and the reset is open (a
+NOR of rst and fastb on the filtered avdd), so vh keeps its state through the hold phase. The powerup
+bench at ss reads 3.7 mV in both supply orders and at both ends of dvdd, and the wake bench at ss
+7.2 and 2.1 mV at +1 and -1 nA (signoff sim, schematic with the extracted core).
+
+Stab bench without an operating point in the hold phase
+-------------------------------------------------------
+
+With the hold phase added, Newton, gmin and source stepping all failed in its case at tt once the
+fast path had its new sizes, and ngspice's transient fallback left vref at 0.41 V and vint 1.17 V off
+it, so the bench printed -180 degrees (signoff sim, stab, tt). With 0.25 or 10 MOhm across C2 in
+place of 1 MOhm it converged, and with H(s) out of fast mode in the hold phase it failed again at ss.
+The case now also closes vref's filter bypass, as rst does in the real hold phase, which ties vref to
+its ladder, and it converges at tt, ss and ff.
