@@ -195,22 +195,16 @@ moves. At ss its recovery times agree with those of the step bench on transistor
 
 ## Sequencer
 
-`rtl/flutia_seq.sv` counts 100 kHz clock edges after its reset is released. Its outputs and the `pd`
-pin reach avdd through level shifters (`spice/level_up.spice`), so every switch gate and every gate
-on avdd is driven from avdd whichever supply is higher. The driver of `fastb`, which holds the dummy
-switch on the input closed through a record, runs from avdd filtered by 6 MOhm and 4 pF, to keep the
-supply tone off the input. The power-on reset reaches avdd through an nfet on `por_n` against a nA
-current from its own reference, so it stays asserted with dvdd absent. While the bias is down, the
-shifters hold every switch open, because with dvdd absent their latches have no defined state. In ngspice the sequencer runs
-on Icarus through d_cosim (`spice/flutia_seq.spice`).
+`rtl/flutia_seq.sv` counts 100 kHz clock edges after its reset is released. In ngspice it runs on
+Icarus through d_cosim (`spice/flutia_seq.spice`).
 
 | signal | dir | function |
 |---|---|---|
 | `clk` | in | 100 kHz clock |
 | `pd` | in | power-down, asserts the reset at once |
 | `por_n` | in | power-on reset, low asserts the reset at once |
-| `rst` | out | shorts Ci, high until edge 20 |
-| `fast` | out | Cacq across Ci and H(s) in fast mode, high until edge 50 |
+| `rst` | out | shorts Ci and closes vref's filter bypass, high until edge 20 |
+| `fast` | out | Cacq across Ci, high until edge 50 (H(s) is fast while `fast` is high and `rst` low) |
 | `ready` | out | high from edge 50 |
 
 The reset is released through two flops, so edges are counted from the first rising clock edge after
@@ -222,6 +216,18 @@ sequence. `rtl/tb/flutia_seq_reset_tb.sv` starts with every register unknown and
 output once a reset has been asserted, with the clock stopped and running. Both run in the `seq`
 bench, which also checks that the SPICE cell's ports are the module's, in order, because d_cosim
 connects them by position.
+
+The sequencer and the power-on reset's dvdd detector run on dvdd, and every gate on avdd is driven
+from avdd, whichever supply is higher. `rst`, `fast` and the `pd` pin reach avdd through level
+shifters (`spice/level_up.spice`): a latch of two weak pfets on avdd, set and reset by nfets whose
+gates swing to dvdd, with an output stage that holds its output low while the bias is down, because
+with dvdd absent the latch has no defined state. Every switch is therefore open in power-down. The
+power-on reset reaches avdd through an nfet on `por_n` against a nA current from its own avdd
+reference, so it stays asserted while dvdd is absent. The drivers of `fastb` and of H(s)'s fast-mode
+switches run from avdd filtered by 6 MOhm and 4 pF, because `fastb` holds the dummy switch on the
+input closed through a record, and an unfiltered avdd on that gate adds supply tone at the input.
+H(s) stays in normal mode through the hold phase, when the reset shorts Ci and no loop would be
+closed around the fast path, and is fast only during acquisition.
 
 The `flow` bench runs the OpenROAD flow scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`)
 on a 60 x 60 um die, and reads the routed block back at the slow (ss, 100 C, 1.60 V) and fast (ff,
