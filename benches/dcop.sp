@@ -26,10 +26,10 @@ cdc dcout 0 1p
 * klu takes about a third off each run; only .noise must keep the default solver
 .option klu
 .control
-* from zero out to 1 nA of either sign in steps, each point starting from the one before; the
+* from zero to 1 nA of either sign, the second point starting from the first; the
 * operating-point aid carries 10 pA a mV of vint - in, so a servo that has lost its hold (g_dc's x or
 * op_h's summing node off vref) would still read a modest offset, and prints a failing one instead
-dc isense 0 1n 0.5n
+dc isense 0 1n 1n
 let offset = 1000 * (v(xdut.xchannel.vint) - v(xdut.vref))
 let last = length(offset) - 1
 let offset_mv = offset[last]
@@ -43,7 +43,7 @@ let vh_pos = v(dcout)[last]
 set plot_positive = $curplot
 print offset_mv
 
-dc isense 0 -1n -0.5n
+dc isense 0 -1n -1n
 let offset = 1000 * (v(xdut.xchannel.vint) - v(xdut.vref))
 let last = length(offset) - 1
 let offset_mv = offset[last]
