@@ -385,3 +385,16 @@ it, so the bench printed -180 degrees (signoff sim, stab, tt). With 0.25 or 10 M
 place of 1 MOhm it converged, and with H(s) out of fast mode in the hold phase it failed again at ss.
 The case now also closes vref's filter bypass, as rst does in the real hold phase, which ties vref to
 its ladder, and it converges at tt, ss and ff.
+
+CI over its 30 minutes with the split supplies
+----------------------------------------------
+
+With the power-up bench at both ends of dvdd in both supply orders, its record lengthened to 3 ms,
+the hold phase in the stab bench and the wake bench at -1 nA, the spec stage of a clean-clone run
+alone took 1,704 s, and the run was stopped at 1,865 s in its planted faults (``.ci/run``). The
+simulations added up to about 13,500 s of one core, 5,200 s of it in the forty-three dcop runs,
+where every point of the leakage sweep needs gmin stepping. The dcop bench now steps the leakage
+from zero to 1 nA of either sign in one step, and its figures over 20 samples at tt and ss equal
+those of 0.5 nA steps to the last digit printed (signoff sim, dcop, tt and ss, 20 samples), in about
+60% of the time. At ss and ff the power-up rows with dvdd tied to avdd repeated runs of the rows at
+both ends of dvdd, so they run at tt alone, and the wake bench at -1 nA runs at ss.
