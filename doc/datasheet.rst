@@ -45,7 +45,7 @@ Ports
      - analog ground
    * - dvdd
      - supply
-     - sequencer and switch drivers
+     - sequencer, power-on reset and the input side of the level shifters
    * - dvss
      - supply
      - digital ground
@@ -82,7 +82,7 @@ Every row is judged at each corner below unless it names fewer. A row that also 
 Results
 -------
 
-Every figure is from ``signoff run signoff/flutia.toml`` on commit 88d83b8, dated 2026-12-21, whose verdict was SIGNOFF PASS. The worst figure is the one
+Every figure is from ``signoff run signoff/flutia.toml`` on commit 4b0c7b0, dated 2026-12-21, whose verdict was SIGNOFF PASS. The worst figure is the one
 nearest its limit. A figure marked model comes from the Verilog-A model, and one marked schematic
 simulates each block from its schematic except the cells named as extracted, which are their
 drawn layouts with their extracted capacitances. This datasheet and its plots are written from
@@ -118,7 +118,7 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - met
    * - the same with mismatch, fixed seeds
      - -50 to 50 mV
-     - -5.73 mV
+     - -5.743 mV
      - tt, sample 11
      - schematic, gdc\_core extracted
      - met
@@ -130,13 +130,13 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - met
    * - output within 20 mV of its final value after power-down release, 1 nA input
      - at most 1 ms
-     - 0.4961 ms
-     - ff
+     - 0.4963 ms
+     - tt
      - schematic, gdc\_core extracted
      - met
    * - input-referred peak current for a 10 mV, 100 kHz tone on AVDD
      - at most 100 pA
-     - 23.46 pA
+     - 23.78 pA
      - ss
      - schematic, gdc\_core extracted
      - met
@@ -148,7 +148,7 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - met
    * - supply current in power-down at 70 C
      - at most 1 uA
-     - 0.1244 uA
+     - 0.08922 uA
      - ff, 70 C
      - schematic, gdc\_core extracted
      - met
@@ -166,13 +166,13 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - met
    * - pm\_integrator
      - at least 45 deg
-     - 69.63 deg
+     - 59.74 deg
      - ss
      - schematic, gdc\_core extracted
      - met
    * - pm\_differentiator
      - at least 45 deg
-     - 62.76 deg
+     - 62.75 deg
      - ss
      - schematic, gdc\_core extracted
      - met
@@ -184,13 +184,13 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - met
    * - the H(s) op-amp in both modes
      - at least 45 deg
-     - 64.65 deg
+     - 64.44 deg
      - ss
      - schematic, gdc\_core extracted
      - met
    * - the DC servo loop in normal and fast mode
      - at least 45 deg
-     - 54.16 deg
+     - 52.84 deg
      - tt
      - schematic, gdc\_core extracted
      - met
@@ -238,31 +238,37 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - missed (stretch)
    * - sigma over mean of the leakage read from the H(s) output, untrimmed
      - at most 0.02
-     - 0.09156
+     - 0.05138
      - tt, sigma/mean of 20 samples
      - schematic, gdc\_core extracted
      - missed (stretch)
    * - largest excursion of vint from vref after ready, within the dc offset row's 50 mV
      - at most 50 mV
-     - 23.87 mV
-     - ss
+     - 7.587 mV
+     - ff
+     - schematic, gdc\_core extracted
+     - met
+   * - the same with -1 nA of leakage, where G\_DC's common node must cross from the nfet partners to the pfets during acquisition
+     - at most 50 mV
+     - 2.15 mV
+     - ss, leak=-1n
      - schematic, gdc\_core extracted
      - met
    * - ready after the later supply is up, supply ramps of 100 us in either order with pd low; a reset that watches one supply alone starts 200 us early
      - 400 to 600 us
-     - 545 us
-     - ss, order=1
+     - 485 us
+     - tt, order=0
      - schematic, gdc\_core extracted
      - met
    * - vref when ready rises after the supply ramps
      - 0.55 to 0.9 V
-     - 0.6162 V
-     - ss, order=0
+     - 0.7002 V
+     - tt, order=0
      - schematic, gdc\_core extracted
      - met
    * - output within 20 mV of its final value after the later supply is up, 1 nA input
      - at most 1 ms
-     - 0.5061 ms
+     - 0.5063 ms
      - tt, order=1
      - schematic, gdc\_core extracted
      - met
@@ -272,9 +278,57 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - tt, order=0
      - schematic, gdc\_core extracted
      - met
+   * - largest excursion of vint from vref between ready and the power-down 1.3 ms later, after the supply ramps; a current learned wrong in acquisition peaks some milliseconds after ready
+     - at most 50 mV
+     - 4.961 mV
+     - tt, order=0
+     - schematic, gdc\_core extracted
+     - met
+   * - ready after the supply ramps in either order, dvdd at either end of its range
+     - 400 to 600 us
+     - 545 us
+     - ss, dvdd=1.62, order=1
+     - schematic, gdc\_core extracted
+     - met
+   * - vref when ready rises after the supply ramps, dvdd at either end of its range
+     - 0.55 to 0.9 V
+     - 0.6162 V
+     - ss, dvdd=1.62, order=0
+     - schematic, gdc\_core extracted
+     - met
+   * - output settled after the supply ramps, dvdd at either end of its range
+     - at most 1 ms
+     - 0.5063 ms
+     - tt, dvdd=1.98, order=1
+     - schematic, gdc\_core extracted
+     - met
+   * - ready after a power-down pulse in mid-sequence, dvdd at either end of its range
+     - 490 to 510 us
+     - 495 us
+     - tt, dvdd=1.62, order=0
+     - schematic, gdc\_core extracted
+     - met
+   * - largest excursion of vint from vref after ready, after the supply ramps, dvdd at either end of its range
+     - at most 50 mV
+     - 6.638 mV
+     - ff, dvdd=1.98, order=0
+     - schematic, gdc\_core extracted
+     - met
+   * - supply current in power-down at 70 C with dvdd at either end of its range, so that avdd sits above or below it
+     - at most 1 uA
+     - 0.08922 uA
+     - ff, dvdd=1.98, 70 C
+     - schematic, gdc\_core extracted
+     - met
+   * - input-referred peak current for a 100 mV, 100 kHz tone on dvdd
+     - at most 100 pA
+     - 1.355e-14 pA
+     - tt
+     - schematic, gdc\_core extracted
+     - met
    * - integrator offset at 1 nA of either sign over mismatch at ss and 0 C, where the pedestal is smallest and g\_dc's nfet partners carry the most
      - -50 to 50 mV
-     - -5.565 mV
+     - -5.574 mV
      - ss, sample 11
      - schematic, gdc\_core extracted
      - met
@@ -298,7 +352,7 @@ These rows are missed or were not measured. The best figure is the one furthest 
      - stretch row, which gates nothing
    * - sigma over mean of the leakage read from the H(s) output, untrimmed
      - at most 0.02
-     - 0.09156 (tt, sigma/mean of 20 samples)
+     - 0.05138 (tt, sigma/mean of 20 samples)
      - stretch row, which gates nothing
 
 Input range

@@ -251,7 +251,10 @@ each device's whole area. Severity is "cannot work", "fails" a binding row, or
      - risks dc_offset_mismatch, and misread the leakage read's spread
      - Every multi-finger device is written ``m=N mult=N``, the switches through a ``fingers``
        parameter of ``switch_n``. The units of G_DC's ratio array stay separate instances.
-     - ``dc_offset_mismatch``, ``dc_offset_cold_mismatch`` and ``leak_read_mismatch`` over 20 samples.
+     - ``dc_offset_mismatch``, ``dc_offset_cold_mismatch`` and ``leak_read_mismatch`` over 20 samples:
+       -5.74 and -5.57 mV at worst, within 0.01 mV of the runs before, so devices that were never
+       written with m set them, and a leakage read of 0.051 sigma over mean where 0.092 was read
+       before (``.ci/run``).
    * - 32
      - ``make sim BENCH=noise CORNER=ss VDD=1.62 TEMP=70``, ``make wake CORNER=ff TEMP=0`` and
        ``make model`` stopped on a fresh clone with "there is no file build/layout/gdc_core.mag",

@@ -42,32 +42,34 @@ where each figure comes from. In "extracted", gdc_core is its drawn layout, extr
 capacitances, and every other block is its schematic with estimated wire loads. "Model" rows are judged
 on the Verilog-A model, whose parameters the same bench takes from transistor runs at the corner. The
 sequencer's rows come from its RTL in Icarus and from its routed and extracted layout. The corners are
-tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C); the noise row also runs at 0 and 70 C at
-every corner, and the mismatch rows take 20 fixed-seed samples. The limits are the specification's.
-Both verdicts are SIGNOFF PASS, and the four planted faults are caught: a servo with three attenuator
-stages fails the servo loop row, a stage ratio of 100 in place of 10 fails the model's recovery row, a
-sequencer reset taken from the synchroniser's first flop fails its testbench, and a T_spil drain wired
-to x fails LVS. The run, on commit 88d83b8, took 1,464 s on 8 cores, within the 30 minutes that CI
-aims at.
+tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C), each with dvdd tied to avdd; the noise row
+also runs at 0 and 70 C at every corner, the split-supply rows run dvdd at 1.62 and 1.98 V at every
+corner, and the mismatch rows take 20 fixed-seed samples, with every multi-finger device carrying the
+mismatch of its whole area. The limits are the specification's. Both verdicts are SIGNOFF PASS, and
+the five planted faults are caught: a servo with three attenuator stages fails the servo loop row, a
+stage ratio of 100 in place of 10 fails the model's recovery row, the bias's settle input taken ahead
+of its level shifter fails the split power-down row, a sequencer reset taken from the synchroniser's
+first flop fails its testbench, and a T_spil drain wired to x fails LVS. The run, on commit 4b0c7b0,
+took 1,777 s on 8 cores, within the 30 minutes that CI aims at.
 
 | row | limit | result (worst) | where | range over the runs | source |
 |---|---|---|---|---|---|
 | bandwidth, 1 pF source | at least 200 kHz | 308.3 kHz | ss | 308.3 to 450.9 kHz | extracted |
 | input-referred noise, 100 Hz to 100 kHz | at most 12 pA | 9.58 pA | ff, 70 C | 7.21 to 9.58 pA | extracted |
 | integrator offset, 1 nA of either sign | within 50 mV | 1.99 mV | ff | -1.22 to 1.99 mV | extracted |
-| the same over 20 mismatch samples | within 50 mV | -5.73 mV | tt, sample 11 | -5.73 to 2.83 mV | extracted |
+| the same over 20 mismatch samples | within 50 mV | -5.74 mV | tt, sample 11 | -5.74 to 2.79 mV | extracted |
 | recovery from a 1 nA step of either sign | at most 300 ms | 134.7 ms | ss, +1 nA | 58.0 to 134.7 ms | model |
-| wake-up settling, 1 nA | at most 1 ms | 0.496 ms | ff | 0.081 to 0.496 ms | extracted |
-| 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.5 pA | ss | 19.2 to 23.5 pA | extracted |
+| wake-up settling, 1 nA | at most 1 ms | 0.496 ms | tt | 0.081 to 0.496 ms | extracted |
+| 10 mV, 100 kHz tone on avdd, input-referred | at most 100 pA | 23.8 pA | ss | 19.7 to 23.8 pA | extracted |
 | active power | at most 1.8 mW | 1.00 mW | tt | | extracted |
-| power-down current at 70 C | at most 1 uA | 0.124 uA | ff | 0.017 to 0.124 uA | extracted |
+| power-down current at 70 C | at most 1 uA | 0.089 uA | ff | 0.018 to 0.089 uA | extracted |
 | transimpedance at 10 kHz after wake-up | 90 to 110 MOhm | 100.3 MOhm | tt | | extracted |
-| transimpedance at 10 kHz over corners | 75 to 125 MOhm | 92.9 MOhm | ff | 92.9 to 106.4 MOhm | extracted |
-| integrator loop margin, both modes | at least 45 deg | 69.6 deg | ss | 69.6 to 89.9 deg | extracted |
+| transimpedance at 10 kHz over corners | 75 to 125 MOhm | 92.9 MOhm | ff | 92.9 to 106.3 MOhm | extracted |
+| integrator loop margin, normal, acquisition and hold | at least 45 deg | 59.7 deg | ss, hold | 59.7 to 73.5 deg | extracted |
 | differentiator loop margin | at least 45 deg | 62.8 deg | ss | 62.8 to 64.0 deg | extracted |
-| attenuator op-amp loops, every stage at zero current and at vint's rails | at least 45 deg | 57.6 deg | ff | 57.6 to 57.8 deg | extracted |
-| H(s) op-amp, both modes | at least 45 deg | 64.6 deg | ss | 64.6 to 68.8 deg | extracted |
-| DC servo loop, both modes | at least 45 deg | 54.2 deg | tt | 54.2 to 54.5 deg | extracted |
+| attenuator op-amp loops, every stage at zero current and at vint's rails, and G_DC's in hold | at least 45 deg | 57.6 deg | ff | 57.6 to 57.8 deg | extracted |
+| H(s) op-amp, normal, fast and hold | at least 45 deg | 64.4 deg | ss | 64.4 to 69.1 deg | extracted |
+| DC servo loop, both modes | at least 45 deg | 52.8 deg | tt | 52.8 to 54.3 deg | extracted |
 | bias start-up | at most 100 us | 0.77 us | ss | 0.29 to 0.77 us | schematic |
 | model against transistors, transimpedance at 10 kHz | at most 1 dB | 0.024 dB | ff | 0.008 to 0.024 dB | model against extracted |
 | sequencer testbench and reset test, failures | 0 | 0 | | | schematic (RTL) |
@@ -75,19 +77,32 @@ aims at.
 | sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 18.8 ns | | | extracted (routed sequencer) |
 | sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.219 ns | | | extracted (routed sequencer) |
 | bandwidth, stretch | at least 1 MHz | 308.3 kHz, unmet | ss | | extracted |
-| leakage read mismatch, stretch | sigma/mean at most 0.02 | 0.092, unmet | tt, 20 samples | | extracted |
+| leakage read mismatch, stretch | sigma/mean at most 0.02 | 0.051, unmet | tt, 20 samples | | extracted |
 
 Rows of the project's own:
 
 | row | limit | result (worst) | where | range over the runs | source |
 |---|---|---|---|---|---|
-| integrator offset at 1 nA over 20 mismatch samples at ss | within 50 mV | -5.57 mV | ss, sample 11 | -5.57 to 3.08 mV | extracted |
-| vint's largest excursion after ready | at most 50 mV | 23.9 mV | ss | 3.1 to 23.9 mV | extracted |
-| ready after 100 us supply ramps in either order, pd low | 400 to 600 us | 545 us | ss, dvdd first | 465 to 545 us | extracted |
+| integrator offset at 1 nA over 20 mismatch samples at ss | within 50 mV | -5.57 mV | ss, sample 11 | -5.57 to 3.03 mV | extracted |
+| vint's largest excursion after ready, +1 nA | at most 50 mV | 7.6 mV | ff | 6.5 to 7.6 mV | extracted |
+| the same at -1 nA, ss | at most 50 mV | 2.1 mV | ss | | extracted |
+| ready after 100 us supply ramps in either order, pd low, dvdd tied (tt) and at 1.62 and 1.98 V (every corner) | 400 to 600 us | 545 us | ss, dvdd 1.62 V, dvdd first | 465 to 545 us | extracted |
 | vref when ready rises | 0.55 to 0.9 V | 0.616 V | ss | 0.616 to 0.821 V | extracted |
-| output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.094 to 0.506 ms | extracted |
+| output settled within 20 mV after the supplies | at most 1 ms | 0.506 ms | tt, dvdd first | 0.080 to 0.506 ms | extracted |
 | ready after pd pulsed high mid-sequence | 490 to 510 us | 495 us | every run | | extracted |
+| vint's largest excursion from ready to a power-down 1.3 ms later, after the supplies | at most 50 mV | 6.6 mV | ff, dvdd 1.98 V, avdd first | 3.7 to 6.6 mV | extracted |
+| power-down current at 70 C, dvdd at 1.62 and 1.98 V | at most 1 uA | 0.089 uA | ff, dvdd 1.98 V | 0.018 to 0.089 uA | extracted |
+| 100 mV, 100 kHz tone on dvdd, input-referred | at most 100 pA | 2.1e-14 pA | ss | 1.2e-14 to 2.1e-14 pA | extracted |
 | G_DC of the extracted core alone | 7 to 11 nS | 10.57 nS | ff | 8.88 to 10.57 nS | extracted |
+
+The dvdd tone reaches the input only through the level shifters' input gates, so its figure lies far
+below 1 pA. Before every switch gate moved to avdd it read 77.7 pA at ff (signoff sim, psrr with its
+tone on dvdd, ff, commit 172f609). With avdd at 1.98 V and dvdd at 1.62 V at ff the power-down current
+read 3.72 uA before the level shifters (signoff sim, power, ff, commit 172f609) and reads 0.088 uA
+in the run above. After a
+power-up with both supplies ramped together over 50 us, vint stays within 5.0 mV of vref for the 10 ms
+after ready at ss, where it had wandered by up to 97 mV (signoff sim, powerup_long, ss, 10.7 ms record,
+outside CI).
 
 The two stretch rows gate nothing, and the leakage read is described below. The datasheet,
 `doc/datasheet.rst`, is written by `make datasheet` from the same run and carries the same figures
@@ -131,16 +146,20 @@ None of the three is kept. The third meets the noise and bandwidth rows, but its
 not shown, and it spends half of the noise margin and a fifth of the bandwidth, which the wider
 and quieter channel that follows needs. The row stands in `signoff/pending` with its figure.
 
-In the dcop bench at tt, ngspice found the first operating point only through its transient fallback,
-which signoff notes. The offset that the bench reads there, -1.22 mV, is the one that the previous
-runs read, and the bench fails its figure whenever x or OP_h's summing node is more than 10 mV off
-vref.
+In the tran bench at ss, ngspice found the first operating point, in power-down, only through its
+transient fallback, which signoff notes. The bench then runs the whole wake-up sequence, reads the
+transimpedance 2 ms after it, 106.3 MOhm, where the model bench's AC run of the whole channel at ss
+reads 106.35 MOhm, and it fails its figure if vint leaves its swing after release. The dcop bench
+fails its figure whenever x or OP_h's summing node is more than 10 mV off vref.
 
 Runs kept outside CI are recorded in `doc/crossings.rst` (each block and the channel's ac, noise and
 dcop benches at the crossings of the ranges) and in `doc/failures.rst`. On transistors, the channel
 recovers from a 1 nA step within 50 mV in 88 and 134 ms at ss for -1 and +1 nA (signoff sim, step
 bench, ss, extracted core); the model reads 88.4 and 134.7 ms there. The step bench read 43 to 90 ms
 at tt and ff on the schematic, before G_DC's nfet partners were added, and was not rerun there since.
+Neither the crossings nor the step bench were run again after the level shifters, the acquisition-only
+fast mode and the new fast-mode sizes. The last two leave the released channel, which those runs
+simulate, unchanged.
 
 Rows that are not met, and cases not covered, are listed with their reasons in `signoff/pending`,
 which CI prints.
@@ -179,7 +198,7 @@ The parameters that the bench found at each corner in the CI run:
 | Rd Cf pole | 384 kHz | 310 kHz | 482 kHz | the same |
 | C1, C2 | 53.0 fF, 8.59 pF | 61.4 fF, 9.61 pF | 45.4 fF, 7.63 pF | servo loaded by G_DC's gate, vh / vint and vh per ampere into the summing node at 30 Hz |
 | Ra | 70.5 GOhm | 76.6 GOhm | 63.4 GOhm | servo, vh / vint at 30 Hz |
-| Rf, Rs | 0.62, 5.95 MOhm | 0.72, 6.42 MOhm | 0.56, 5.41 MOhm | servo in fast mode at 1 kHz, loaded by G_DC's gate |
+| Rf, Rs | 0.27, 4.86 MOhm | 0.34, 5.24 MOhm | 0.24, 4.46 MOhm | servo in fast mode at 1 kHz, loaded by G_DC's gate |
 | G_DC at rest | 9.75 nS | 9.03 nS | 10.67 nS | gdc, DC sweep of vh |
 | I_lim into and out of the summing node | none | 173, 72 pA | 176, 81 pA | servo, DC sweep of vint, read at vint's limits (no G_DC, whose gate draws no DC current) |
 | recovery, +1 and -1 nA | 90.9, 61.7 ms | 134.7, 88.4 ms | 58.0, 43.0 ms | model |
@@ -257,6 +276,20 @@ OpenVAF. The sequencer's flow needs Yosys, OpenROAD and the OpenROAD flow script
 
 Every target that simulates builds what the configuration names first (the sequencer for d_cosim
 and the drawn core), so each command below works on a fresh clone and in any order.
+
+Each of the specification's commands was run once in a fresh clone of commit 4b0c7b0 with an empty
+HOME, four clones at once on 8 cores. Each was the first command in its clone, except that the layout
+steps followed `make sim` in the same clone. On commit 00db3cb the layout steps were run first and
+`make sim` after them, with the same results.
+
+| command | result | time |
+|---|---|---|
+| `make sim BENCH=noise CORNER=ss VDD=1.62 TEMP=70` | 7.83 pA, the noise row met | 34 s with the next |
+| `make layout drc lvs pex` (after the above) | DRC clean in Magic, LVS matched in Netgen, capacitances extracted | |
+| `make wake CORNER=ff TEMP=0` | settled in 0.496 ms, vint within 9.6 mV of vref (9.3 mV at -1 nA) | 4 min 36 s |
+| `make model` (JOBS=3) | recovery 57.97 to 134.7 ms, model within 0.024 dB of the transistors | 2 min 57 s |
+| `make seq` | no testbench failure, routed with no violation, 18.8 ns setup and 0.219 ns hold slack | 2 min 22 s |
+| `make datasheet` | run by `.ci/run` in a fresh clone after `make check`, not as the first command | |
 
 | command | what it does |
 |---|---|
