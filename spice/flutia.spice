@@ -27,8 +27,8 @@ xfastup fast fast_g pd avdd avss dvdd dvss level_up
 
 * fastb holds the dummy switch on in through every record, so its driver runs from a filtered avdd
 * to keep the supply tone off the input
-xrquiet avdd avdd_q avss sky130_fd_pr__res_high_po w=0.35 l=6024 ; 6 MOhm, as xrs in the servo
-xcquiet avdd_q avss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, corner near 7 kHz
+xrquiet avdd avdd_q avss sky130_fd_pr__res_high_po w=0.35 l=6024 ; 6 MOhm, with xcquiet a corner near 7 kHz
+xcquiet avdd_q avss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; 4 pF, also the charge that switching the gates draws
 xfastbp fastb_g fast_g avdd_q avdd_q sky130_fd_pr__pfet_01v8 w=1 l=0.5 ; as the output of level_up
 xfastbn fastb_g fast_g avss avss sky130_fd_pr__nfet_01v8 w=0.65 l=0.5
 
