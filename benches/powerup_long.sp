@@ -46,6 +46,7 @@ else
   let vint_peak_mv = 1000 * ((vint_high gt -vint_low) * vint_high + (vint_high le -vint_low) * -vint_low)
   foreach delay 1 2 3 5 10
     let at_time = t_ready + $delay * 1e-3
+    let vint_at = 1
     meas tran vint_at find vint at=at_time > /dev/null
     let vint_{$delay}ms_mv = vint_at * 1000
   end

@@ -398,3 +398,20 @@ from zero to 1 nA of either sign in one step, and its figures over 20 samples at
 those of 0.5 nA steps to the last digit printed (signoff sim, dcop, tt and ss, 20 samples), in about
 60% of the time. At ss and ff the power-up rows with dvdd tied to avdd repeated runs of the rows at
 both ends of dvdd, so they run at tt alone, and the wake bench at -1 nA runs at ss.
+
+Model bench without the level shifter
+-------------------------------------
+
+The first clean-clone run after the switch drivers moved to avdd gave no model figures at any corner,
+because the model bench's channel deck instantiates flutia_analog and the bench's cell list did not
+name level_up, so ngspice stopped on an unknown subcircuit (``.ci/run``, model, tt). The bench now
+lists level_up, and it reads 57.97 to 134.7 ms of recovery and 0.024 dB of agreement (``.ci/run``).
+
+Planted settle fault no longer applied
+--------------------------------------
+
+After the channel gained its acquisition ports, the context of the planted fault
+``bias_settle_from_dvdd`` no longer matched spice/flutia.spice, and the patch failed, which signoff
+counts as an error of the faults check (``.ci/run``). The patch was written again from the current
+netlist. On a patched copy the split power-down row reads 1.90 uA at ff with dvdd at 1.62 V (signoff
+sim, power, ff), and the next clean-clone run caught the fault.
