@@ -21,7 +21,7 @@ Ports
      - function
    * - in
      - in
-     - sensor current, held at vref
+     - sensor current, held at vref while the channel is powered and vint is within its swing; in power-down in is not held, and a DC leakage drives it beyond avdd or avss until a junction conducts
    * - out
      - out
      - vref + Zt i\_in, load 5 pF
@@ -30,7 +30,7 @@ Ports
      - H(s) output for the leakage read, load up to 1 pF, no DC load
    * - pd
      - in
-     - power-down, high is off, dvdd levels
+     - power-down, high is off, dvdd levels. Hold pd high until avdd and dvdd are both within 1.62 to 1.98 V. With pd low, power-up is shown only for the 100 us supply ramps of the power-up rows; a slower ramp with pd low can end the wake-up sequence while the supply still rises, and vint can then sit at its rail for milliseconds after ready
    * - clk
      - in
      - 100 kHz sequencer clock
@@ -254,61 +254,61 @@ that run by ``make datasheet`` (scripts/datasheet.tcl and scripts/plot.tcl).
      - ss, leak=-1n
      - schematic, gdc\_core extracted
      - met
-   * - ready after the later supply is up, supply ramps of 100 us in either order with pd low; a reset that watches one supply alone starts 200 us early
+   * - ready after the later supply is up, supply ramps of 100 us in either order with pd low; a reset that watches one supply alone starts 200 us early (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 400 to 600 us
      - 485 us
      - tt, order=0
      - schematic, gdc\_core extracted
      - met
-   * - vref when ready rises after the supply ramps
+   * - vref when ready rises after the supply ramps (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 0.55 to 0.9 V
      - 0.7002 V
      - tt, order=0
      - schematic, gdc\_core extracted
      - met
-   * - output within 20 mV of its final value after the later supply is up, 1 nA input
+   * - output within 20 mV of its final value after the later supply is up, 1 nA input (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - at most 1 ms
      - 0.5063 ms
      - tt, order=1
      - schematic, gdc\_core extracted
      - met
-   * - ready after a power-down pulse in the middle of the wake-up sequence, one whole sequence
+   * - ready after a power-down pulse in the middle of the wake-up sequence, one whole sequence (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 490 to 510 us
      - 495 us
      - tt, order=0
      - schematic, gdc\_core extracted
      - met
-   * - largest excursion of vint from vref between ready and the power-down 1.3 ms later, after the supply ramps; a current learned wrong in acquisition peaks some milliseconds after ready
+   * - largest excursion of vint from vref between ready and the power-down 1.3 ms later, after the supply ramps; a current learned wrong in acquisition peaks some milliseconds after ready (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - at most 50 mV
      - 4.961 mV
      - tt, order=0
      - schematic, gdc\_core extracted
      - met
-   * - ready after the supply ramps in either order, dvdd at either end of its range
+   * - ready after the supply ramps in either order, dvdd at either end of its range (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 400 to 600 us
      - 545 us
      - ss, dvdd=1.62, order=1
      - schematic, gdc\_core extracted
      - met
-   * - vref when ready rises after the supply ramps, dvdd at either end of its range
+   * - vref when ready rises after the supply ramps, dvdd at either end of its range (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 0.55 to 0.9 V
      - 0.6162 V
      - ss, dvdd=1.62, order=0
      - schematic, gdc\_core extracted
      - met
-   * - output settled after the supply ramps, dvdd at either end of its range
+   * - output settled after the supply ramps, dvdd at either end of its range (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - at most 1 ms
      - 0.5063 ms
      - tt, dvdd=1.98, order=1
      - schematic, gdc\_core extracted
      - met
-   * - ready after a power-down pulse in mid-sequence, dvdd at either end of its range
+   * - ready after a power-down pulse in mid-sequence, dvdd at either end of its range (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - 490 to 510 us
      - 495 us
      - tt, dvdd=1.62, order=0
      - schematic, gdc\_core extracted
      - met
-   * - largest excursion of vint from vref after ready, after the supply ramps, dvdd at either end of its range
+   * - largest excursion of vint from vref after ready, after the supply ramps, dvdd at either end of its range (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)
      - at most 50 mV
      - 6.638 mV
      - ff, dvdd=1.98, order=0
@@ -358,10 +358,16 @@ These rows are missed or were not measured. The best figure is the one furthest 
 Input range
 -----------
 
-The input range is set by the integrator's output swing. The largest sine current at the input
-is i = 2 pi f Ci dV, where dV is the smaller of vint's two swings about vref. Ci and the swings
-are the figures that the model bench of the same run prints at each corner, and the currents
-are peak values.
+The input range is the smaller of two bounds: vint's swing about vref, i = 2 pi f Ci dV, and
+out's swing about vref divided by \|Zt\|. In the first, dV is the smaller of vint's two swings
+about vref. Ci and the swings are the figures that the model bench of the same run prints at
+each corner, and the currents are peak values. Because \|Zt\| = Rd Cd / Ci in the band, out's
+bound is the smaller above f = dVout / (2 pi Rd Cd dV), where dVout is out's smaller swing
+about vref. Both smaller swings run from vref down towards avss, so the two bounds meet near
+1 / (2 pi Rd Cd), about 16 kHz for 100 MOhm and 100 fF. Above that frequency the range is
+out's bound, which lies below vref / \|Zt\|: 7 nA for a vref of 0.7 V and 100 MOhm. No bench of
+the run measures out's swing, so the table gives vint's bound at 10 kHz and below, and no
+column above it.
 
 .. list-table::
    :header-rows: 1
@@ -372,28 +378,24 @@ are peak values.
      - 100 Hz
      - 1 kHz
      - 10 kHz
-     - 100 kHz
    * - tt
      - 102.6
      - -701.1 to 1099
      - 45.2 pA
      - 452 pA
      - 4.52 nA
-     - 45.2 nA
    * - ss
      - 117.5
      - -617.6 to 1003
      - 45.6 pA
      - 456 pA
      - 4.56 nA
-     - 45.6 nA
    * - ff
      - 88.88
      - -821.6 to 1158
      - 45.9 pA
      - 459 pA
      - 4.59 nA
-     - 45.9 nA
 
 Overload recovery
 -----------------

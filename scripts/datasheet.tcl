@@ -2,7 +2,8 @@
 # the datasheet is written from one whole signoff run folder (build/signoff/flutia), and the plots must already be beside it
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set range_frequencies {100 1e3 10e3 100e3}
+# vint's bound only; out's bound (out's swing over |Zt|) is the smaller above about 16 kHz, and no bench measures out's swing
+set range_frequencies {100 1e3 10e3}
 set model_names {ci_ff vint_low_mv vint_high_mv recover_ms recover_pos_ms recover_neg_ms}
 set plots {
     datasheet_zt.png {Transimpedance against frequency at each corner (ac bench). The legend gives the -3 dB point read from the plotted data.}
@@ -11,16 +12,21 @@ set plots {
     gdc_core_layout.png {The drawn G_DC core, gdc_core.}
 }
 set port_functions {
-    in {in {sensor current, held at vref}}
+    in {in {sensor current, held at vref while the channel is powered and vint is within its swing; in power-down in is not held, and a DC leakage drives it beyond avdd or avss until a junction conducts}}
     out {out {vref + Zt i_in, load 5 pF}}
     dcout {out {H(s) output for the leakage read, load up to 1 pF, no DC load}}
-    pd {in {power-down, high is off, dvdd levels}}
+    pd {in {power-down, high is off, dvdd levels. Hold pd high until avdd and dvdd are both within 1.62 to 1.98 V. With pd low, power-up is shown only for the 100 us supply ramps of the power-up rows; a slower ramp with pd low can end the wake-up sequence while the supply still rises, and vint can then sit at its rail for milliseconds after ready}}
     clk {in {100 kHz sequencer clock}}
     ready {out {high once the wake-up sequence is done}}
     avdd {supply {analog supply, 1.62 to 1.98 V}}
     avss {supply {analog ground}}
     dvdd {supply {sequencer, power-on reset and the input side of the level shifters}}
     dvss {supply {digital ground}}
+}
+
+# the condition under which a bench's rows hold, added to each row's text
+set bench_conditions {
+    powerup {measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V}
 }
 
 proc read_text {path} {
@@ -502,6 +508,15 @@ proc run_text {folder name} {
 
 # the document
 
+# a row's text as the datasheet prints it, with its bench's condition where it has one
+proc shown_title {title bench} {
+    global bench_conditions
+    if {[dict exists $bench_conditions $bench]} {
+        return "$title ([dict get $bench_conditions $bench])"
+    }
+    return $title
+}
+
 proc rows_of_run {folder specs pending name} {
     set table [read_table [file join $folder spec table.md]]
     set values [read_values [file join $folder spec values.csv]]
@@ -529,7 +544,7 @@ proc rows_of_run {folder specs pending name} {
         set bench [lindex [split [dict get $spec figure] .] 0]
         set status [status_text [dict get $line Status]]
         set entries [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
-        set record [dict create name $row title $title limit [limit_text $low $high $unit] status $status \
+        set record [dict create name $row title [shown_title $title $bench] limit [limit_text $low $high $unit] status $status \
             stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}] \
             reason [pending_reason $pending $name:spec:$row]]
         if {$status eq "not measured"} {
@@ -684,12 +699,18 @@ proc document {folder config pending_path output} {
         lappend text "Every row is met." ""
     }
     lappend text [heading "Input range" -] ""
-    lappend text [join {
-        "The input range is set by the integrator's output swing. The largest sine current at the input"
-        "is i = 2 pi f Ci dV, where dV is the smaller of vint's two swings about vref. Ci and the swings"
-        "are the figures that the model bench of the same run prints at each corner, and the currents"
-        "are peak values."
-    } \n] ""
+    lappend text [rst_escape [join {
+        "The input range is the smaller of two bounds: vint's swing about vref, i = 2 pi f Ci dV, and"
+        "out's swing about vref divided by |Zt|. In the first, dV is the smaller of vint's two swings"
+        "about vref. Ci and the swings are the figures that the model bench of the same run prints at"
+        "each corner, and the currents are peak values. Because |Zt| = Rd Cd / Ci in the band, out's"
+        "bound is the smaller above f = dVout / (2 pi Rd Cd dV), where dVout is out's smaller swing"
+        "about vref. Both smaller swings run from vref down towards avss, so the two bounds meet near"
+        "1 / (2 pi Rd Cd), about 16 kHz for 100 MOhm and 100 fF. Above that frequency the range is"
+        "out's bound, which lies below vref / |Zt|: 7 nA for a vref of 0.7 V and 100 MOhm. No bench of"
+        "the run measures out's swing, so the table gives vint's bound at 10 kHz and below, and no"
+        "column above it."
+    } \n]] ""
     lappend text $range_table ""
     lappend text [heading "Overload recovery" -] ""
     lappend text [join {

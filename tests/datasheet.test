@@ -204,6 +204,23 @@ test datasheet-4.7 {the sequencer's benches are named as RTL and routed layout} 
     list [source_text seq schematic {}] [source_text flow schematic {}]
 } -result {{schematic (RTL in Icarus)} {extracted (routed sequencer)}}
 
+test datasheet-4.8 {a row of the powerup bench carries its condition, a row of another bench none} -body {
+    list [shown_title "vref when ready rises" powerup] [shown_title "active power" power]
+} -result {{vref when ready rises (measured with pd low through supply ramps of 100 us; with slower ramps, hold pd high until avdd and dvdd are both within 1.62 to 1.98 V)} {active power}}
+
+test datasheet-4.9 {each bench with a condition is a bench of the channel's configuration} -body {
+    lassign [read_config $root/signoff/flutia.toml] top tables
+    set benches [lmap bench [config_tables $tables bench] {dict get $bench name}]
+    lmap name [dict keys $bench_conditions] {expr {$name in $benches}}
+} -result 1
+
+test datasheet-4.10 {the powerup bench ramps each supply over 100 us with pd low, as its condition says} -body {
+    set deck [read_text $root/benches/powerup.sp]
+    list [regexp -line {^vavdd avdd 0 pwl\(0 0 \{avdd_start\} 0 \{avdd_start \+ 100u\} \{vdd\}\)$} $deck] \
+        [regexp -line {^vdvdd dvdd 0 pwl\(0 0 \{dvdd_start\} 0 \{dvdd_start \+ 100u\} \{dvdd\}\)$} $deck] \
+        [regexp -line {^vpd pd0 0 pwl\(0 0 2\.15m 0 } $deck]
+} -result {1 1 1}
+
 test datasheet-4.6 {a configured netlist with no extracted cell fails} -body {
     source_text ac configured {}
 } -returnCodes error -match glob -result {*not an extracted layout}
@@ -239,10 +256,10 @@ test datasheet-5.2 {each figure names where it comes from} -body {
     lmap row [table_under $text Results] {list [lindex $row 0] [lindex $row 4]}
 } -result {{{-3 dB bandwidth of the transimpedance, 1 pF source} {schematic, gdc_core extracted}} {{input-referred noise, 100 Hz to 100 kHz # not a comment} {schematic, gdc_core extracted}} {dc_offset schematic} {{back within 50 mV after a 1 nA step, on the model} model} {{self-checking bench and reset test in Icarus} {not run}} {bandwidth_stretch {schematic, gdc_core extracted}} {{sigma over mean of the leakage read} schematic}}
 
-test datasheet-5.3 {the input range at each corner, from the model's swings} -body {
+test datasheet-5.3 {vint's bound on the input range at each corner up to 10 kHz, from the model's swings} -body {
     lassign [run_case range] status message text
     table_under $text "Input range"
-} -result {{tt 100 {-300 to 450} {18.8 pA} {188 pA} {1.88 nA} {18.8 nA}} {ss 104 {-420 to 250} {16.3 pA} {163 pA} {1.63 nA} {16.3 nA}} {ff 95 {-350 to 380} {20.9 pA} {209 pA} {2.09 nA} {20.9 nA}}}
+} -result {{tt 100 {-300 to 450} {18.8 pA} {188 pA} {1.88 nA}} {ss 104 {-420 to 250} {16.3 pA} {163 pA} {1.63 nA}} {ff 95 {-350 to 380} {20.9 pA} {209 pA} {2.09 nA}}}
 
 test datasheet-5.4 {the recovery time at each corner} -body {
     lassign [run_case recovery] status message text

@@ -106,7 +106,7 @@ outside CI).
 
 The two stretch rows gate nothing, and the leakage read is described below. The datasheet,
 `doc/datasheet.rst`, is written by `make datasheet` from the same run and carries the same figures
-with the input range against frequency and the overload recovery at each corner.
+with the input range against frequency up to 10 kHz and the overload recovery at each corner.
 
 ### Leakage read
 
@@ -240,13 +240,23 @@ The sequencer and the power-on reset's dvdd detector run on dvdd, and every gate
 from avdd, whichever supply is higher. `rst`, `fast` and the `pd` pin reach avdd through level
 shifters (`spice/level_up.spice`): a latch of two weak pfets on avdd, set and reset by nfets whose
 gates swing to dvdd, with an output stage that holds its output low while the bias is down, because
-with dvdd absent the latch has no defined state. Every switch is therefore open in power-down. The
+with dvdd absent the latch has no defined state. Every switch is therefore open in power-down, and
+nothing holds `in` at vref: a DC leakage drives it beyond avdd or avss until a junction conducts. The
 power-on reset reaches avdd through an nfet on `por_n` against a nA current from its own avdd
 reference, so it stays asserted while dvdd is absent. The drivers of `fastb` and of H(s)'s fast-mode
 switches run from avdd filtered by 6 MOhm and 4 pF, because `fastb` holds the dummy switch on the
 input closed through a record, and an unfiltered avdd on that gate adds supply tone at the input.
 H(s) stays in normal mode through the hold phase, when the reset shorts Ci and no loop would be
 closed around the fast path, and is fast only during acquisition.
+
+The power-on reset lets go while the supplies still rise, below the 1.62 V of the lowest supply
+(`doc/crossings.rst` gives the thresholds of its last run), so with `pd` low the 500 us wake-up
+sequence starts during the ramps. Hold `pd` high until avdd and dvdd are both within 1.62 to 1.98 V.
+With `pd` low, power-up is shown only for the 100 us supply ramps of the power-up rows, where
+acquisition ends after the later supply is up. A slower ramp with `pd` low can end the wake-up
+sequence while the supply still rises; the current learned in acquisition then stops balancing the
+leakage as avdd keeps rising, and vint can sit at its rail for milliseconds after `ready`, while
+`out` stays near vref and looks settled. The wake row binds the wake-up after `pd` is released.
 
 The `flow` bench runs the OpenROAD flow scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`)
 on a 60 x 60 um die, and reads the routed block back at the slow (ss, 100 C, 1.60 V) and fast (ff,
