@@ -249,10 +249,13 @@ input closed through a record, and an unfiltered avdd on that gate adds supply t
 H(s) stays in normal mode through the hold phase, when the reset shorts Ci and no loop would be
 closed around the fast path, and is fast only during acquisition.
 
-The power-on reset lets go while the supplies still rise, below the 1.62 V of the lowest supply
-(`doc/crossings.rst` gives the thresholds of its last run), so with `pd` low the 500 us wake-up
-sequence starts during the ramps. Hold `pd` high until avdd and dvdd are both within 1.62 to 1.98 V.
-With `pd` low, power-up is shown only for the 100 us supply ramps of the power-up rows, where
+The power-on reset lets go while the supplies still rise, below the 1.62 V of the lowest supply, so
+with `pd` low the 500 us wake-up sequence starts during the ramps. In the run above, ready rose 485 us
+after the later supply was up at tt (powerup bench, avdd first), less than the sequence itself, so the
+reset let go at least 15 us before the end of dvdd's 100 us ramp, with dvdd below 1.53 V. The
+crossings' runs, made before the level shifters and not repeated since, put its rising thresholds at
+1.04 to 1.28 V on avdd (`doc/crossings.rst`). Hold `pd` high until avdd and dvdd are both within
+1.62 to 1.98 V. With `pd` low, power-up is shown only for the 100 us supply ramps of the power-up rows, where
 acquisition ends after the later supply is up. A slower ramp with `pd` low can end the wake-up
 sequence while the supply still rises; the current learned in acquisition then stops balancing the
 leakage as avdd keeps rising, and vint can sit at its rail for milliseconds after `ready`, while
